@@ -1,0 +1,28 @@
+* loop gain by double injection at the sense node
+.include ../top/ldo.spice
+.param vref=1.2 iload=0
+Vsup sup 0 {vdd}
+Rsup sup vin 0.5
+Vr ref 0 {vref}
+Rref ref vref 10k
+Xdut vin 0 vref vout vsense ldo
+Cl vout 0 100p
+Iload vout 0 {iload}
+Vx vsense vout dc 0 ac 0
+Ix 0 vout dc 0 ac 0
+.control
+save vout vsense i(vx)
+let index = 0
+foreach il 0 100u 1m 5m 20m
+  alter iload dc = $il
+  alter @vx[acmag] = 1
+  alter @ix[acmag] = 0
+  ac dec 20 10 1g
+  wrdata loop_{$&index}_voltage.txt v(vout) v(vsense) i(vx)
+  alter @vx[acmag] = 0
+  alter @ix[acmag] = 1
+  ac dec 20 10 1g
+  wrdata loop_{$&index}_current.txt v(vout) v(vsense) i(vx)
+  let index = index + 1
+end
+.endc

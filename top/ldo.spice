@@ -1,0 +1,15 @@
+.include ../cells/ldo_bias.spice
+.include ../cells/ldo_ea.spice
+.include ../cells/ldo_gain.spice
+.include ../cells/ldo_discharge.spice
+.include ../cells/ldo_pass.spice
+.include ../cells/ldo_assist.spice
+
+.subckt ldo vin vss vref vout vsense
+Xbias vin vss nb pb ldo_bias
+Xea vin vss nb pb vref vsense ea ldo_ea
+Xgain vin vss nb pb ea vsense gate ldo_gain
+Xdis vin vss nb pb vsense gate ldo_discharge
+Xpass vin vss gate vout ldo_pass
+Xassist vin vss nb gate vout ldo_assist
+.ends ldo
