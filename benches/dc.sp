@@ -1,17 +1,83 @@
-* dc output over load and line
+* dc output over load, from a supply ramp
 .include ../top/ldo.spice
-.param vref=1.2
-Vsup sup 0 {vdd}
+
+* SUPPLY AND REFERENCE
+* VIN starts at 0 V, so the first operating point is trivial and no transient op can stand in for a failed one.
+Vsup sup 0 pwl(0 0 5u {vdd})
 Rsup sup vin 0.5
 Vr ref 0 {vref}
 Rref ref vref 10k
+
+* REGULATOR AND LOAD
 Xdut vin 0 vref vout vout ldo
-Iload vout 0 0
 Cl vout 0 100p
+Iload vout 0 pwl(0 0 25u 0 27u 1m 40u 1m 42u 5m 55u 5m 57u 10m 70u 10m 72u 20m 85u 20m)
+
+* PASS-DEVICE LEAKAGE
+* A copy of the pass cell with its gate at VIN and its drain held at 1.2 V gives the off-state leakage that the bleed must sink.
+Xleak sup 0 sup hold ldo_pass
+Vhold hold 0 pwl(0 0 5u 1.2)
+
 .control
-op
-print v(vout) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm) v(xdut.xdis.gb) v(xdut.xdis.gf) v(xdut.xdis.mbg) v(xdut.nb) v(xdut.pb) i(vsup)
-alter iload dc = 20m
-op
-print v(vout) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm) v(xdut.xdis.gb) v(xdut.xdis.gf) i(vsup)
+save v(vout) v(vin) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm)
+save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
+save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
+tran 200n 85u 0 200n
+
+* OUTPUT AT EACH LOAD
+meas tran v0 avg v(vout) from=22u to=25u
+meas tran v1 avg v(vout) from=37u to=40u
+meas tran v5 avg v(vout) from=52u to=55u
+meas tran v10 avg v(vout) from=67u to=70u
+meas tran v20 avg v(vout) from=82u to=85u
+meas tran pp0 pp v(vout) from=22u to=25u
+meas tran pp1 pp v(vout) from=37u to=40u
+meas tran pp5 pp v(vout) from=52u to=55u
+meas tran pp10 pp v(vout) from=67u to=70u
+meas tran pp20 pp v(vout) from=82u to=85u
+
+* AMPLIFIER BALANCE
+let balance = v(xdut.ea) - v(xdut.xea.dm)
+meas tran balance0 avg balance from=22u to=25u
+meas tran balance20 avg balance from=82u to=85u
+
+* PASS DEVICE AT NO LOAD
+let vsg = v(vin) - v(xdut.gate)
+meas tran vsg0 avg vsg from=22u to=25u
+meas tran vsg20 avg vsg from=82u to=85u
+meas tran pass0 avg @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] from=22u to=25u
+meas tran bleed0 avg @n.xdut.xpass.xrb.nr1[ibody] from=22u to=25u
+meas tran leak avg @n.xleak.xmp.nsg13_hv_pmos[ids] from=22u to=25u
+meas tran leakbleed avg @n.xleak.xrb.nr1[ibody] from=22u to=25u
+
+* WORST ERROR
+compose levels values $&v0 $&v1 $&v5 $&v10 $&v20
+compose swings values $&pp0 $&pp1 $&pp5 $&pp10 $&pp20
+let error = 100 * (levels - 1.2) / 1.2
+let worst = error[0]
+foreach index 1 2 3 4
+  if abs(error[$index]) > abs(worst)
+    let worst = error[$index]
+  end
+end
+let ripple = 1000 * vecmax(swings)
+
+echo "vout_error_pct = $&worst"
+echo "vout_noload_v = $&v0"
+echo "vout_full_v = $&v20"
+echo "vout_ripple_mv = $&ripple"
+let value = 1000 * balance0
+echo "ea_minus_diode_noload_mv = $&value"
+let value = 1000 * balance20
+echo "ea_minus_diode_full_mv = $&value"
+echo "pass_vsg_noload_v = $&vsg0"
+echo "pass_vsg_full_v = $&vsg20"
+let value = 1e6 * abs(pass0)
+echo "pass_noload_ua = $&value"
+let value = 1e6 * abs(bleed0)
+echo "bleed_noload_ua = $&value"
+let value = 1e6 * abs(leak)
+echo "pass_off_leak_ua = $&value"
+let value = abs(leak) / abs(leakbleed)
+echo "leak_to_bleed = $&value"
 .endc

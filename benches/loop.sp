@@ -8,6 +8,7 @@ Rref ref vref 10k
 Xdut vin 0 vref vout vsense ldo
 Cl vout 0 100p
 Iload vout 0 {iload}
+.nodeset v(vout)=1.2 v(vsense)=1.2
 Vx vsense vout dc 0 ac 0
 Ix 0 vout dc 0 ac 0
 .control

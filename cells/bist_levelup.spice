@@ -18,7 +18,7 @@ XMP3 n2 n1 vin vin sg13_hv_pmos w=1u l=1u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
 * The pull-up is a weak long PMOS, so only tens of nA flow while vcore is up.
 * down rises once vcore falls below an NMOS threshold and holds n2 low, which
 * keeps y low at power-up and while vcore is absent.
-XMP4 down vcore vin vin sg13_hv_pmos w=0.3u l=100u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XMP4 down vcore vin vin sg13_hv_pmos w=0.3u l=200u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XMN4 down vcore vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 XMN5 n2 down vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 
