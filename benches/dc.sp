@@ -9,9 +9,10 @@ Vr ref 0 {vref}
 Rref ref vref 10k
 
 * REGULATOR AND LOAD
-Xdut vin 0 vref vout vout ldo
+Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
-Iload vout 0 pwl(0 0 25u 0 27u 1m 40u 1m 42u 5m 55u 5m 57u 10m 70u 10m 72u 20m 85u 20m)
+* The no-load level waits 40 us for a start-up overshoot to bleed away.
+Iload vout 0 pwl(0 0 45u 0 47u 1m 67u 1m 69u 5m 89u 5m 91u 10m 111u 10m 113u 20m 133u 20m)
 
 * PASS-DEVICE LEAKAGE
 * A copy of the pass cell with its gate at VIN and its drain held at 1.2 V gives the off-state leakage that the bleed must sink.
@@ -20,35 +21,36 @@ Vhold hold 0 pwl(0 0 5u 1.2)
 
 .control
 save v(vout) v(vin) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm)
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
+save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody] @n.xdut.xassist.xma4.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
-tran 200n 85u 0 200n
+tran 200n 133u 0 200n
 
 * OUTPUT AT EACH LOAD
-meas tran v0 avg v(vout) from=22u to=25u
-meas tran v1 avg v(vout) from=37u to=40u
-meas tran v5 avg v(vout) from=52u to=55u
-meas tran v10 avg v(vout) from=67u to=70u
-meas tran v20 avg v(vout) from=82u to=85u
-meas tran pp0 pp v(vout) from=22u to=25u
-meas tran pp1 pp v(vout) from=37u to=40u
-meas tran pp5 pp v(vout) from=52u to=55u
-meas tran pp10 pp v(vout) from=67u to=70u
-meas tran pp20 pp v(vout) from=82u to=85u
+meas tran v0 avg v(vout) from=40u to=45u
+meas tran v1 avg v(vout) from=64u to=67u
+meas tran v5 avg v(vout) from=86u to=89u
+meas tran v10 avg v(vout) from=108u to=111u
+meas tran v20 avg v(vout) from=130u to=133u
+meas tran pp0 pp v(vout) from=40u to=45u
+meas tran pp1 pp v(vout) from=64u to=67u
+meas tran pp5 pp v(vout) from=86u to=89u
+meas tran pp10 pp v(vout) from=108u to=111u
+meas tran pp20 pp v(vout) from=130u to=133u
 
 * AMPLIFIER BALANCE
 let balance = v(xdut.ea) - v(xdut.xea.dm)
-meas tran balance0 avg balance from=22u to=25u
-meas tran balance20 avg balance from=82u to=85u
+meas tran balance0 avg balance from=40u to=45u
+meas tran balance20 avg balance from=130u to=133u
 
 * PASS DEVICE AT NO LOAD
 let vsg = v(vin) - v(xdut.gate)
-meas tran vsg0 avg vsg from=22u to=25u
-meas tran vsg20 avg vsg from=82u to=85u
-meas tran pass0 avg @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] from=22u to=25u
-meas tran bleed0 avg @n.xdut.xpass.xrb.nr1[ibody] from=22u to=25u
-meas tran leak avg @n.xleak.xmp.nsg13_hv_pmos[ids] from=22u to=25u
-meas tran leakbleed avg @n.xleak.xrb.nr1[ibody] from=22u to=25u
+meas tran vsg0 avg vsg from=40u to=45u
+meas tran vsg20 avg vsg from=130u to=133u
+meas tran pass0 avg @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] from=40u to=45u
+meas tran bleed0 avg @n.xdut.xpass.xrb.nr1[ibody] from=40u to=45u
+meas tran assist0 avg @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] from=40u to=45u
+meas tran leak avg @n.xleak.xmp.nsg13_hv_pmos[ids] from=40u to=45u
+meas tran leakbleed avg @n.xleak.xrb.nr1[ibody] from=40u to=45u
 
 * WORST ERROR
 compose levels values $&v0 $&v1 $&v5 $&v10 $&v20
@@ -56,7 +58,7 @@ compose swings values $&pp0 $&pp1 $&pp5 $&pp10 $&pp20
 let error = 100 * (levels - 1.2) / 1.2
 let worst = error[0]
 foreach index 1 2 3 4
-  if abs(error[$index]) > abs(worst)
+  if abs(error[$index]) gt abs(worst)
     let worst = error[$index]
   end
 end
@@ -76,6 +78,8 @@ let value = 1e6 * abs(pass0)
 echo "pass_noload_ua = $&value"
 let value = 1e6 * abs(bleed0)
 echo "bleed_noload_ua = $&value"
+let value = 1e6 * abs(assist0)
+echo "assist_noload_ua = $&value"
 let value = 1e6 * abs(leak)
 echo "pass_off_leak_ua = $&value"
 let value = abs(leak) / abs(leakbleed)

@@ -2,14 +2,14 @@
 .include ../top/ldo.spice
 
 * SUPPLY AND REFERENCE
-* VIN powers up, holds while the load comes on, then falls from {vdd} to 1 V at 1.6 mV/us or slower.
+* VIN powers up, holds while the load comes on, then falls from {vdd} to 1 V in 400 us (1.6 mV/us from 1.65 V).
 Vsup sup 0 pwl(0 0 5u {vdd} 30u {vdd} 430u 1.0)
 Rsup sup vin 0.5
 Vr ref 0 {vref}
 Rref ref vref 10k
 
 * REGULATOR AND LOAD
-Xdut vin 0 vref vout vout ldo
+Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
 Iload vout 0 pwl(0 0 10u 0 15u 20m)
 
@@ -25,7 +25,7 @@ echo "vout_start_v = $&vout_start"
 
 * DROPOUT AT 2 PERCENT LOW
 * An output already 2% low before the sweep has no crossing, so the dropout is then taken at the sweep's start.
-if vout_start > 1.176
+if vout_start gt 1.176
   meas tran crossing when v(vout)=1.176 fall=1 from=30u
   meas tran vin_drop find v(vin) at=crossing
   meas tran gate_drop find v(xdut.gate) at=crossing

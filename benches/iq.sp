@@ -8,7 +8,7 @@ Vr ref 0 {vref}
 Rref ref vref 10k
 
 * REGULATOR, NO LOAD
-Xdut vin 0 vref vout vout ldo
+Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
 
 .control

@@ -5,25 +5,33 @@ Vsup sup 0 {vdd}
 Rsup sup vin 0.5
 Vr ref 0 {vref}
 Rref ref vref 10k
-Xdut vin 0 vref vout vsense ldo
+Xdut vin 0 vref vout vsense nb ldo
 Cl vout 0 100p
 Iload vout 0 {iload}
-.nodeset v(vout)=1.2 v(vsense)=1.2
+.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.gate)={vdd-0.7} v(xdut.ea)=1.1 v(xdut.nb)=0.85 v(xdut.pb)={vdd-0.95}
 Vx vsense vout dc 0 ac 0
 Ix 0 vout dc 0 ac 0
 .control
 save vout vsense i(vx)
 let index = 0
-foreach il 0 100u 1m 5m 20m
-  alter iload dc = $il
+foreach load 0 100u 1m 5m 20m
+  alter iload dc = $load
   alter @vx[acmag] = 1
   alter @ix[acmag] = 0
   ac dec 20 10 1g
-  wrdata loop_{$&index}_voltage.txt v(vout) v(vsense) i(vx)
+  let va = v(vout)
+  let vb = v(vsense)
+  let ia = -i(vx)
+  let ib = -i(vx)
+  wrdata loop_v{$&index}.txt va vb ia ib
   alter @vx[acmag] = 0
   alter @ix[acmag] = 1
   ac dec 20 10 1g
-  wrdata loop_{$&index}_current.txt v(vout) v(vsense) i(vx)
+  let va = v(vout)
+  let vb = v(vsense)
+  let ia = -i(vx) - 1
+  let ib = -i(vx)
+  wrdata loop_i{$&index}.txt va vb ia ib
   let index = index + 1
 end
 .endc

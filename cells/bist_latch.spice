@@ -17,12 +17,12 @@ XMN6 dp inp tail vss sg13_hv_nmos w=15u l=3u ng=2 ad=6p as=6p pd=30.8u ps=30.8u
 XMN7 dn inn tail vss sg13_hv_nmos w=15u l=3u ng=2 ad=6p as=6p pd=30.8u ps=30.8u
 
 * KICKBACK DUMMIES
-* Same gate area as the input devices at half the width, with source and drain
-* on ck. Their channel forms while the input channel is gone and their overlap
-* swings against the input drains, so most of the charge drawn from inp and inn
-* at the start of evaluation is returned by them.
-XMN8 ck inp ck vss sg13_hv_nmos w=7.5u l=6u ng=1 ad=3p as=3p pd=15.8u ps=15.8u
-XMN9 ck inn ck vss sg13_hv_nmos w=7.5u l=6u ng=1 ad=3p as=3p pd=15.8u ps=15.8u
+* Source and drain on ck, so their channel is present only during reset and
+* they hand back the charge that the input devices draw from inp and inn when
+* evaluation starts. Two thirds of the input gate area balances the charge
+* over the first 2 to 6 ns, when the decision is made.
+XMN8 ck inp ck vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+XMN9 ck inn ck vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
 
 * REGENERATIVE PAIRS
 * inp above inn pulls dp and then outn down first

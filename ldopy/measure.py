@@ -67,6 +67,9 @@ def load_edges(t, current):
     swing = high - low
     if swing <= 0:
         raise MeasureError("load current never changes")
+    for name, value in (("starts", magnitude[0]), ("ends", magnitude[-1])):
+        if low + 0.1 * swing < value < high - 0.1 * swing:
+            raise MeasureError(f"load current {name} in the middle of a step, cut off by the record")
 
     # The start of each edge is its 10-90% line carried back to the old level, which is exact for
     # a linear ramp and does not hang on the last few nA of a settling current.
@@ -74,8 +77,8 @@ def load_edges(t, current):
     rises = {name: _rising(t, magnitude, level) for name, level in levels.items()}
     falls = {name: _falling(t, magnitude, level) for name, level in levels.items()}
     edges = []
-    for middle in sorted([(when, True) for when in rises["middle"]] + [(when, False) for when in falls["middle"]]):
-        when, rising = middle
+    middles = [(when, True) for when in rises["middle"]] + [(when, False) for when in falls["middle"]]
+    for when, rising in sorted(middles):
         first, last = (rises["low"], rises["high"]) if rising else (falls["high"], falls["low"])
         first, last = first[first <= when], last[last >= when]
         if len(first) == 0 or len(last) == 0:
@@ -150,17 +153,22 @@ def recovery_time(t, v, t_edge, reference, band=12e-3, hold=1e-6):
 # DROPOUT
 
 def dropout(vin, vout, nominal=1.2, fraction=0.02):
-    """VIN - VOUT in mV where VOUT first falls to (1 - fraction) * nominal as VIN falls."""
+    """VIN - VOUT in mV where VOUT first falls to (1 - fraction) * nominal as VIN falls from its peak."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
     if vin.ndim != 1 or vout.shape != vin.shape or len(vin) < 2:
         raise MeasureError(f"input and output sweeps have shapes {vin.shape} and {vout.shape}")
     if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
         raise MeasureError("sweep points that are not finite numbers")
-    if vin[0] < vin[-1]:
-        vin, vout = vin[::-1], vout[::-1]
-    if vin[0] == vin[-1]:
-        raise MeasureError("input does not sweep")
+    # A transient record may power up and step the load before VIN falls, so the sweep is taken
+    # from the last point at which VIN is within 1% of its peak. A rising sweep is read backwards.
+    near_peak = vin >= vin.max() - 0.01 * abs(vin.max())
+    if near_peak[-1] and not near_peak[0]:
+        vin, vout, near_peak = vin[::-1], vout[::-1], near_peak[::-1]
+    start = int(np.flatnonzero(near_peak)[-1])
+    vin, vout = vin[start:], vout[start:]
+    if len(vin) < 2 or vin[0] <= vin[-1]:
+        raise MeasureError("input does not fall from its peak")
     target = (1 - fraction) * nominal
     low = vout <= target
     if low[0]:
@@ -211,9 +219,11 @@ class ProbeRun(NamedTuple):
 # a current source Ix into the break. One run excites Vx alone and the other Ix alone.
 # ia is the current that flows out of side a into the probe, and ib the current that flows out of
 # the probe into side b, so ia = ib in the voltage run. The two runs fix the two-port seen from the
-# probe, z = V I^-1, and T = (z_ba - z_ab) / (z_aa + z_bb - 2 z_ba), which is Tian's result and equal
-# to Middlebrook's 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti). T is positive at low frequency for
-# negative feedback, and the loop oscillates where T = -1.
+# probe, z = V I^-1, and T = (z_ba - z_ab) / (z_aa + z_bb - 2 z_ba). This is the double-injection
+# loop gain of Tian, Kanamarlapudi and Pan (Striving for small-signal stability, IEEE Circuits and
+# Devices Magazine, 2001), the same as Middlebrook's 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti), and it
+# does not assume ideal injections. T is positive at low frequency for negative feedback, and the
+# loop oscillates where T = -1.
 
 def loop_gain_tian(voltage_run, current_run):
     """Loop gain T(f) from the voltage-injection and current-injection runs of Tian's probe."""
@@ -226,13 +236,16 @@ def loop_gain_tian(voltage_run, current_run):
     first, second = runs
     voltages = np.stack([np.stack([first.va, second.va], -1), np.stack([first.vb, second.vb], -1)], -2)
     currents = np.stack([np.stack([-first.ia, -second.ia], -1), np.stack([first.ib, second.ib], -1)], -2)
-    determinant = currents[:, 0, 0] * currents[:, 1, 1] - currents[:, 0, 1] * currents[:, 1, 0]
-    scale = np.maximum(np.abs(currents).max(axis=(1, 2)) ** 2, 1e-300)
+
+    # Work with the admittance y = I V^-1 rather than z = V I^-1. A high-impedance side b carries
+    # almost no current, which leaves the current matrix near singular but the voltages are sound.
+    determinant = voltages[:, 0, 0] * voltages[:, 1, 1] - voltages[:, 0, 1] * voltages[:, 1, 0]
+    scale = np.maximum(np.abs(voltages).max(axis=(1, 2)) ** 2, 1e-300)
     if np.any(np.abs(determinant) <= 1e-12 * scale):
         raise MeasureError("the two probe runs are not independent (same excitation twice, or no current)")
-    z = voltages @ np.linalg.inv(currents)
-    z_aa, z_ab, z_ba, z_bb = z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]
-    return (z_ba - z_ab) / (z_aa + z_bb - 2 * z_ba)
+    y = currents @ np.linalg.inv(voltages)
+    y_aa, y_ab, y_ba, y_bb = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    return (y_ab - y_ba) / (y_aa + y_bb + 2 * y_ba)
 
 
 class Margins(NamedTuple):
@@ -248,7 +261,7 @@ def _share(x0, x1, level):
 
 
 def margins(f, T):
-    """Phase margin in degrees at the worst unity-gain crossing, gain margin in dB at the worst -180 degree crossing (inf if none)."""
+    """Worst phase margin (deg) at unity gain and worst gain margin (dB) at -180 degrees, inf where there is none."""
     f, T = _record(f, T, "loop gain")
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise MeasureError("frequencies must be positive and rising")
@@ -257,6 +270,7 @@ def margins(f, T):
 
     # Unwrap from the lowest frequency, where a negative-feedback loop sits near 0 degrees. A probe
     # turned round reads near 180 there, so that is refused rather than wrapped into a margin.
+    # The phase margin is 180 less the unwrapped phase's size, so a lag past 180 degrees reads negative.
     phase = np.degrees(np.unwrap(np.angle(T)))
     if abs(phase[0]) >= 90:
         raise MeasureError(f"loop gain at {f[0]:.4g} Hz has phase {phase[0]:.1f} deg, not near 0: "
@@ -272,7 +286,7 @@ def margins(f, T):
         share = _share(gain[k], gain[k + 1], 0.0)
         crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
         hertz = 10 ** (log_f[k] + share * (log_f[k + 1] - log_f[k]))
-        phase_margins.append((180 + crossing_phase, hertz))
+        phase_margins.append((180 - abs(crossing_phase), hertz))
     phase_margin, unity_hz = min(phase_margins)
 
     # PHASE CROSSINGS

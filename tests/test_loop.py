@@ -84,17 +84,24 @@ def test_tian_refuses_garbled_runs():
 
 # MARGINS OF KNOWN LOOPS
 
-def three_pole(f, gain=1000.0, poles=(1e4, 5e6, 2e7)):
+POLES = (1e4, 5e6, 2e7)
+
+
+def three_pole(f, gain=1000.0):
     s = 2j * math.pi * np.asarray(f)
-    return gain / np.prod([1 + s / (2 * math.pi * pole) for pole in poles], axis=0)
+    return gain / np.prod([1 + s / (2 * math.pi * pole) for pole in POLES], axis=0)
+
+
+def three_pole_lag(f):
+    return sum(math.atan(f / pole) for pole in POLES)
 
 
 def test_three_pole_margins():
-    phase = lambda f: np.degrees(np.angle(three_pole(f)))
     unity = brentq(lambda f: abs(three_pole(f)) - 1, 1e5, 1e8)
-    crossing = brentq(lambda f: np.unwrap(np.angle(three_pole([1e2, 1e4, 1e5, 1e6, f])))[-1] + math.pi, 1e6, 1e9)
+    crossing = brentq(lambda f: three_pole_lag(f) - math.pi, 1e6, 1e9)
+    expected_phase_margin = 180 - math.degrees(three_pole_lag(unity))
     expected_gain_margin = -20 * math.log10(abs(three_pole(crossing)))
-    expected_phase_margin = 180 + phase(unity)
+    assert 5 < expected_phase_margin < 60 and 3 < expected_gain_margin < 30
     # angle() jumps from -180 to +180 degrees at the crossing, which unwrapping must bridge
     assert np.any(np.diff(np.degrees(np.angle(three_pole(F)))) > 300)
     found = margins(F, three_pole(F))
@@ -102,7 +109,6 @@ def test_three_pole_margins():
     assert found.gain_margin_db == pytest.approx(expected_gain_margin, abs=0.1)
     assert found.unity_hz == pytest.approx(unity, rel=0.02)
     assert found.phase_crossing_hz == pytest.approx(crossing, rel=0.02)
-    assert 5 < expected_phase_margin < 60 and 3 < expected_gain_margin < 30
 
 
 def test_two_pole_has_no_gain_margin():
@@ -146,6 +152,14 @@ def test_worst_of_several_unity_crossings(phase_margins):
     assert found.unity_hz == pytest.approx([1e6, 3e6, 1e7][phase_margins.index(40.0)], rel=0.01)
 
 
+@pytest.mark.parametrize("phase, expected", [(-130.0, 50.0), (-200.0, -20.0), (20.0, 160.0)])
+def test_phase_margin_is_the_distance_to_minus_one(phase, expected):
+    # a lead at the crossover is as far from -1 as the same lag
+    gain = [(2, 40), (7, 0), (11, -40)]
+    phases = [(2, 0), (6.9, phase), (7.1, phase), (11, phase)]
+    assert margins(F, shaped(np.log10(F), gain, phases)).phase_margin_deg == pytest.approx(expected, abs=1e-6)
+
+
 @pytest.mark.parametrize("first, second", [(-10.0, -25.0), (-25.0, -10.0)])
 def test_worst_of_several_phase_crossings(first, second):
     # the phase falls through -180 degrees at 10^8.2 Hz and comes back at 10^8.6 Hz
@@ -155,6 +169,15 @@ def test_worst_of_several_phase_crossings(first, second):
     assert found.gain_margin_db == pytest.approx(10.0, abs=1e-6)
     assert found.phase_crossing_hz == pytest.approx(10 ** (8.2 if first == -10.0 else 8.6), rel=0.01)
     assert found.phase_margin_deg == pytest.approx(30.0, abs=1e-6)
+
+
+def test_gain_margin_at_minus_540_degrees():
+    # a resonance past a long delay can make the -540 degree crossing the worst one
+    gain = [(2, 40), (7, 0), (8, -30), (8.4, -8), (8.6, -8), (8.8, -30), (11, -60)]
+    phase = [(2, 0), (7, -120), (7.95, -175), (8.05, -185), (8.45, -535), (8.55, -545), (11, -545)]
+    found = margins(F, shaped(np.log10(F), gain, phase))
+    assert found.gain_margin_db == pytest.approx(8.0, abs=1e-6)
+    assert found.phase_crossing_hz == pytest.approx(10 ** 8.5, rel=0.01)
 
 
 def test_reversed_probe_is_refused():

@@ -70,12 +70,13 @@ def test_disturbances_outside_the_window_are_ignored():
     assert step_deviation(T, v, EDGE, END, WINDOW) == pytest.approx((37.0, 0.0), abs=1e-9)
 
 
-def test_deviation_is_never_negative():
-    # falls from 1.21 to 1.20 V over the settle window (mean 1.205 V), then keeps falling
-    v = 1.21 - ramp(T, EDGE - WINDOW, WINDOW, 0, 10e-3) - bump(T, EDGE, 2e-6, 37e-3)
-    undershoot, overshoot = step_deviation(T, v, EDGE, END, WINDOW)
-    assert overshoot == 0.0
-    assert undershoot == pytest.approx(42.0, abs=1e-6)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_deviation_is_never_negative(sign):
+    # moves 10 mV over the settle window (mean 5 mV from the edge value), then keeps going the same way
+    v = 1.2 - sign * (ramp(T, EDGE - WINDOW, WINDOW, 0, 10e-3) + bump(T, EDGE, 2e-6, 37e-3))
+    deviation = step_deviation(T, v, EDGE, END, WINDOW)
+    assert deviation == pytest.approx((42.0, 0.0) if sign > 0 else (0.0, 42.0), abs=1e-6)
+    assert min(deviation) == 0.0
 
 
 def test_level_before_is_time_weighted():
@@ -201,6 +202,19 @@ def test_dropout_takes_the_first_fall():
     assert dropout(SWEEP, vout) > 1700
 
 
+def test_dropout_from_a_transient_record():
+    # power-up to 1.65 V, a load step that dips the output below 1.176 V, then VIN falls at 1.6 mV/us
+    t = np.arange(0, 430e-6, 0.43e-6)
+    vin = ramp(t, 0, 5e-6, 0, 1.65) - ramp(t, 10e-6, 5e-6, 0, 0.01) - ramp(t, 30e-6, 400e-6, 0, 0.64)
+    vout = np.minimum(1.2, vin - 0.25) - bump(t, 10e-6, 4e-6, 0.05)
+    assert dropout(vin, vout) == pytest.approx(250.0, abs=1e-6)
+
+
+def test_dropout_input_must_fall():
+    with pytest.raises(MeasureError, match="does not fall"):
+        dropout(np.full(10, 3.3), np.full(10, 1.2))
+
+
 def test_dropout_never_falls():
     with pytest.raises(MeasureError, match="never falls"):
         dropout(SWEEP, np.full_like(SWEEP, 1.2))
@@ -299,3 +313,14 @@ def test_decode_sdo_too_few_edges():
     t, clk, sdo, done = selftest_record(bits_of(0, 1)[:5], before=0)
     with pytest.raises(MeasureError, match="5 falling clock edges"):
         decode_sdo(t, clk, sdo, done, 0.6)
+
+
+@pytest.mark.parametrize("kept", [T >= 5.5e-6, T <= 12.5e-6])
+def test_load_edges_cut_off_by_the_record(kept):
+    with pytest.raises(MeasureError, match="cut off"):
+        load_edges(T[kept], load_record()[kept])
+
+
+def test_load_edges_may_start_loaded():
+    kept = T >= 8e-6
+    assert load_edges(T[kept], load_record()[kept]) == [(pytest.approx(12e-6, abs=1e-12), False)]

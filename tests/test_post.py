@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,12 +30,15 @@ def run(bench, folder):
 T = np.linspace(0, 45e-6, 45001)
 
 
-def step_record(folder, undershoot_mv, overshoot_mv, widths=(2e-6, 2e-6), header=False, regulation=3e-3):
+def step_record(folder, undershoot_mv, overshoot_mv, widths=(2e-6, 2e-6), header=False, regulation=3e-3,
+                rings_mv=(0, 0)):
     # the output settles lower under load, well after the undershoot has passed
     load = ramp(T, 5e-6, 1e-6, 0, 20e-3) - ramp(T, 25e-6, 1e-6, 0, 20e-3)
     vout = (1.2 - ramp(T, 12e-6, 2e-6, 0, regulation)
             - bump(T, 5e-6, widths[0], 1e-3 * undershoot_mv)
-            + bump(T, 25e-6, widths[1], 1e-3 * overshoot_mv))
+            + bump(T, 5e-6 + widths[0], 2e-6, 1e-3 * rings_mv[0])
+            + bump(T, 25e-6, widths[1], 1e-3 * overshoot_mv)
+            - bump(T, 25e-6 + widths[1], 2e-6, 1e-3 * rings_mv[1]))
     names = ["v(vout)", "i(vload)"] if header else None
     write_wrdata(folder / post.STEP_FILE, T, [vout, -load], names)
 
@@ -56,6 +60,15 @@ def test_step_figures_mirror(tmp_path):
     assert code == 0
     assert figures["undershoot_mv"] == pytest.approx(23, abs=0.01)
     assert figures["overshoot_mv"] == pytest.approx(37, abs=0.01)
+
+
+@pytest.mark.parametrize("undershoot_mv, rings_mv, expected", [(37, (0, 15), (37, 20)), (10, (30, 15), (15, 30))])
+def test_step_worst_of_both_edges(tmp_path, undershoot_mv, rings_mv, expected):
+    # each edge rings past the level it started from, so either edge can hold the worst figure
+    step_record(tmp_path, undershoot_mv, 20, rings_mv=rings_mv)
+    code, figures, _ = run("step", tmp_path)
+    assert code == 0
+    assert (figures["undershoot_mv"], figures["overshoot_mv"]) == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("widths", [(2e-6, 6e-6), (6e-6, 2e-6)])
@@ -96,6 +109,17 @@ def test_loop_worst_of_several_loads(tmp_path, loads):
     assert code == 0
     assert abs(expected[0] - expected[1]) > 10
     assert figures["phase_margin_deg"] == pytest.approx(min(expected), abs=0.5)
+
+
+def test_loop_from_ngspice(tmp_path):
+    # the probe as a bench would write it: ia = -i(vx), ib through a 0 V source into side b
+    shutil.copy(ROOT / "tests" / "cases" / "tian_probe.sp", tmp_path)
+    simulation = subprocess.run(["ngspice", "-b", "tian_probe.sp"], cwd=tmp_path, capture_output=True,
+                                text=True, timeout=60)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    code, figures, message = run("loop", tmp_path)
+    assert code == 0, message
+    assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(**LOOP), abs=0.5)
 
 
 def test_loop_without_current_run(tmp_path):

@@ -5,7 +5,7 @@
 .include ../cells/ldo_pass.spice
 .include ../cells/ldo_assist.spice
 
-.subckt ldo vin vss vref vout vsense
+.subckt ldo vin vss vref vout vsense nb
 Xbias vin vss nb pb ldo_bias
 Xea vin vss nb pb vref vsense ea ldo_ea
 Xgain vin vss nb pb ea vsense gate ldo_gain
