@@ -24,7 +24,8 @@ save @n.xdut.xdis.xmf.nsg13_hv_nmos[ids]
 tran 200n 80u 0 200n
 
 * DERIVED QUANTITIES
-* PSP gives both devices' voltages as positive magnitudes in their own frames. Its gmb is the body term, so g_mb here is Mb's gm.
+* PSP reports the PMOS vds and vdss as positive magnitudes, like the NMOS ones.
+* Its gmb is the body transconductance, so g_mb below is Mb's gm.
 let mb_margin = @n.xdut.xdis.xmb.nsg13_hv_nmos[vds] - @n.xdut.xdis.xmb.nsg13_hv_nmos[vdss]
 let mib_margin = @n.xdut.xdis.xmib.nsg13_hv_pmos[vds] - @n.xdut.xdis.xmib.nsg13_hv_pmos[vdss]
 let mf_margin = @n.xdut.xdis.xmf.nsg13_hv_nmos[vds] - @n.xdut.xdis.xmf.nsg13_hv_nmos[vdss]
