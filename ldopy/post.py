@@ -33,16 +33,25 @@ def step(folder):
     wave = read_wrdata(folder / STEP_FILE, STEP_VECTORS)
     t, vout = wave.scale, wave["vout"]
     edges = [start for start, _ in load_edges(t, wave["load"])]
-    undershoots, overshoots, recoveries = [], [], []
+    undershoots, overshoots, recoveries, unsettled = [], [], [], []
     for start, end in zip(edges, edges[1:] + [float(t[-1])]):
         undershoot, overshoot = step_deviation(t, vout, start, end, SETTLE_WINDOW)
         undershoots.append(undershoot)
         overshoots.append(overshoot)
         reference = level_before(t, vout, start, SETTLE_WINDOW)
         upto = t <= end
-        recoveries.append(recovery_time(t[upto], vout[upto], start, reference, RECOVERY_BAND))
-    return {"undershoot_mv": worst(undershoots), "overshoot_mv": worst(overshoots),
-            "recovery_us": worst(recoveries)}
+        try:
+            recoveries.append(recovery_time(t[upto], vout[upto], start, reference, RECOVERY_BAND))
+        except MeasureError as error:
+            unsettled.append(f"edge at {start * 1e6:.3g} us: {error}")
+    figures = {"undershoot_mv": worst(undershoots), "overshoot_mv": worst(overshoots)}
+
+    # An edge that never comes back leaves recovery unmeasured rather than hiding the deviations.
+    if unsettled:
+        print("recovery_us not measured: " + "; ".join(unsettled), file=sys.stderr)
+    else:
+        figures["recovery_us"] = worst(recoveries)
+    return figures
 
 
 def loop(folder):

@@ -79,6 +79,17 @@ def test_step_recovery_worst_of_both_edges(tmp_path, widths):
     assert figures["recovery_us"] == pytest.approx(6 * cosine_exit(30, 12), abs=0.01)
 
 
+@pytest.mark.parametrize("regulation", [30e-3, -30e-3])
+def test_step_unrecovered_edge_keeps_deviations(tmp_path, regulation):
+    # the loaded level sits 30 mV from the no-load level, so the release never returns to 12 mV
+    step_record(tmp_path, 37, 23, regulation=regulation)
+    code, figures, message = run("step", tmp_path)
+    assert code == 0
+    assert list(figures) == ["undershoot_mv", "overshoot_mv"]
+    assert figures["undershoot_mv"] == pytest.approx(37, abs=0.01)
+    assert "recovery_us not measured" in message
+
+
 # LOOP
 
 F = np.logspace(2, 11, 181)
