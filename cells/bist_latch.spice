@@ -17,12 +17,15 @@ XMN6 dp inp tail vss sg13_hv_nmos w=15u l=3u ng=2 ad=6p as=6p pd=30.8u ps=30.8u
 XMN7 dn inn tail vss sg13_hv_nmos w=15u l=3u ng=2 ad=6p as=6p pd=30.8u ps=30.8u
 
 * KICKBACK DUMMIES
-* Source and drain on ck, so their channel is present only during reset and
+* Source and drain follow ck, so their channel is present only during reset and
 * they hand back the charge that the input devices draw from inp and inn when
-* evaluation starts. Two thirds of the input gate area balances the charge
-* over the first 2 to 6 ns, when the decision is made.
-XMN8 ck inp ck vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
-XMN9 ck inn ck vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+* evaluation starts. Two thirds of the input gate area balances the charge over
+* the first 2 to 6 ns, when the decision is made, and the 20 kOhm feeds spread
+* their release over the same few ns as the input channel forms.
+XR1 ck ckp vss rppd w=0.5u l=38u
+XR2 ck ckn vss rppd w=0.5u l=38u
+XMN8 ckp inp ckp vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+XMN9 ckn inn ckn vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
 
 * REGENERATIVE PAIRS
 * inp above inn pulls dp and then outn down first
@@ -45,10 +48,11 @@ XMP12 reset outp vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u p
 XMN13 reset outp vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 
 * SR LATCH
-* NOR pair; enb holds qi low while en is low
-XMP13 m1 reset vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP14 m2 qbi m1 vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP15 qi enb m2 vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+* NOR pair; enb holds qi low while en is low. The stacks put the devices that
+* are on while idle at the top, which leaves no floating node at the operating point.
+XMP13 m1 enb vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMP14 m2 reset m1 vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMP15 qi qbi m2 vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMN14 qi reset vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 XMN15 qi qbi vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 XMN16 qi enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u

@@ -1,7 +1,7 @@
 .subckt ldo_discharge vin vss nb pb vsense gate
 
 * SENSE CAPACITOR AND COMMON-GATE MF
-XCC1 vsense gb cap_cmim w=41u l=41u                                            $ about 20 pF, the no-load undershoot charge
+XCC1 vsense gb cap_cmim w=49u l=49u                                            $ 3.6 pF, the most that keeps 45 degrees at 20 mA
 XMF gate gf gb vss sg13_hv_nmos w=20u l=0.5u ad=8p as=8p pd=40.8u ps=40.8u      $ wide and short for a low input resistance
 XMIS1 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u      $ Is = 3 Iu, sets g_mf
 XMIS2 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
