@@ -1,7 +1,7 @@
 .subckt bist_ladder vref vss lo hi
 * UNIT RESISTORS
 * 80 equal rhigh segments, 16,000 um2 in all, so the tap ratios hold to about
-* 0.05% (1 sigma). 14 MOhm at fast_hot keeps the current under 0.1 uA.
+* 0.03% (1 sigma). 14 MOhm at fast_hot keeps the current under 0.1 uA.
 XR1 n1 vss vss rhigh w=1u l=200u
 XR2 n2 n1 vss rhigh w=1u l=200u
 XR3 n3 n2 vss rhigh w=1u l=200u

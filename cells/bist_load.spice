@@ -1,45 +1,45 @@
 .subckt bist_load vin vss nb vref vout en
 * CONTROL LOGIC
 * active follows en up at once, and stays up after en falls until the load
-* current has ramped below about 0.5% (quiet high). Everything except the
+* current has ramped below about 1% (quiet high). Everything except the
 * reference core is gated by it.
-XMP1 enb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN1 enb en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
-XMP2 active enb vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMP3 active quiet vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN2 active enb n1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN3 n1 quiet vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMP4 activeb active vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMN4 activeb active vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+XMP1 enb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ static logic, minimum drive
+XMN1 enb en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u $ as XMP1
+XMP2 active enb vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small NAND, drives one inverter and four gates
+XMP3 active quiet vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP2
+XMN2 active enb n1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ two-high stack
+XMN3 n1 quiet vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMN2
+XMP4 activeb active vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ drives the eight drain switches
+XMN4 activeb active vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ half the PMOS width
 
 * charging runs while en is high until the output has reached its final value
-XMP5 notfull full vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN5 notfull full vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
-XMP6 chargeb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMP7 chargeb notfull vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN6 chargeb en n2 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN7 n2 notfull vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+XMP5 notfull full vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ static logic, minimum drive
+XMN5 notfull full vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u $ as XMP5
+XMP6 chargeb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small NAND into one switch gate
+XMP7 chargeb notfull vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP6
+XMN6 chargeb en n2 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ two-high stack
+XMN7 n2 notfull vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMN6
 
 * REFERENCE INPUT FILTER
 * Only gate current is taken from vref. The filter keeps the charge kicked
 * out of the amplifier input off the pin.
-XR1 vref vfilt vss rhigh w=1u l=135u
-XC1 vfilt vss cap_cmim w=37u l=37u
+XR1 vref vfilt vss rhigh w=1u l=135u $ 200 kOhm; with XC1 a 0.4 us filter on a static pin
+XC1 vfilt vss cap_cmim w=37u l=37u $ 2 pF absorbs the input's charge kick
 
 * REFERENCE CORE
 * Ir = vref/R1 = 5 uA in a loop of A1 and P1. It runs whenever nb is biased, so
-* the mirror line pg is settled when active rises. The tail assumes a ldo_bias
-* unit diode of w=2u l=4u at 5 uA and takes half of that.
-XMN10 tail1 nb vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN11 pg vfilt tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN12 mirror1 fb1 tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP10 mirror1 mirror1 vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMP11 pg mirror1 vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMP12 fb1 pg vin vin sg13_hv_pmos w=10u l=2u ng=5 ad=4p as=4p pd=20.8u ps=20.8u
+* the mirror line pg is settled when active rises. The tail takes half of an
+* ldo_bias unit (4u/2u at Iu).
+XMN10 tail1 nb vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ Iu/2, about 2.7 uA at typ
+XMN11 pg vfilt tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 8 um2: 3.5 mV offset (1 sigma), 0.3% of Ir
+XMN12 mirror1 fb1 tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ matched to XMN11
+XMP10 mirror1 mirror1 vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ long, low gain mirror load
+XMP11 pg mirror1 vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ matched to XMP10
+XMP12 fb1 pg vin vin sg13_hv_pmos w=10u l=2u ng=5 ad=4p as=4p pd=20.8u ps=20.8u $ 5 uA in five 1 uA fingers, the unit of every copy
 
 * Miller compensation across P1, with a nulling resistor
-XC2 pg comp1 cap_cmim w=26u l=26u
-XR2 comp1 fb1 vss rppd w=1u l=193u
+XC2 pg comp1 cap_cmim w=26u l=26u $ 1 pF Miller capacitor of the A1 loop
+XR2 comp1 fb1 vss rppd w=1u l=193u $ 50 kOhm puts the zero in the left half plane
 
 * R1, 24 units of 10 kOhm shared with R2
 XR10 fb1 r1 vss rppd w=1u l=38.65u
@@ -70,44 +70,46 @@ XR33 r23 vss vss rppd w=1u l=38.65u
 * MIRROR COPIES
 * Copies of P1 in units of 1 uA (one 2u finger), each switched at its drain so
 * that its gate-source voltage stays that of P1.
-XMP20 t_out pg vin vin sg13_hv_pmos w=90u l=2u ng=45 ad=36p as=36p pd=180.8u ps=180.8u
-XMP21 x activeb t_out vin sg13_hv_pmos w=20u l=0.5u ng=2 ad=8p as=8p pd=40.8u ps=40.8u
-XMP22 hi_out pg vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u
-XMP23 q activeb hi_out vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP24 up_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP25 ramp chargeb up_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMP26 dn_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP27 dn_bias activeb dn_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMP28 a2_out pg vin vin sg13_hv_pmos w=8u l=2u ng=4 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMP29 tail2 activeb a2_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XMP20 t_out pg vin vin sg13_hv_pmos w=90u l=2u ng=45 ad=36p as=36p pd=180.8u ps=180.8u $ 45 uA copy sets the final current
+XMP21 x activeb t_out vin sg13_hv_pmos w=20u l=0.5u ng=2 ad=8p as=8p pd=40.8u ps=40.8u $ drain switch
+XMP22 hi_out pg vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u $ 8 uA, the top of the ramp window at Dw
+XMP23 q activeb hi_out vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ drain switch
+XMP24 up_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 2 uA charge current
+XMP25 ramp chargeb up_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ charge switch
+XMP26 dn_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 2 uA feeds the discharge mirror
+XMP27 dn_bias activeb dn_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ drain switch
+XMP28 a2_out pg vin vin sg13_hv_pmos w=8u l=2u ng=4 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ 4 uA tail for A2
+XMP29 tail2 activeb a2_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ drain switch
 
 * RAMP
-* 2 uA into 6.7 pF moves the ramp by 0.3 V/us, and the output spans 0.3 V.
+* 2 uA into 7.5 pF moves the ramp by 0.27 V/us across a 0.3 V window. The
+* slope goes as 1/(rppd^2 MIM) and spans 1.9:1 over the corners, so the MIM
+* is sized to put the fastest corner at 1.55 times 20 mA/us.
 * The sink is wide so that it stays saturated down to the bottom of the
 * window at 0.18 V.
-XC3 ramp vss cap_cmim w=66.8u l=66.8u
-XMN20 dn_bias dn_bias vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMN21 ramp enb n3 vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN22 n3 active n4 vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN23 n4 dn_bias vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMN24 ramp activeb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+XC3 ramp vss cap_cmim w=70.8u l=70.8u $ 7.5 pF ramp capacitor
+XMN20 dn_bias dn_bias vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ wide for a low saturation voltage
+XMN21 ramp enb n3 vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ series switch, wide so the sink keeps its headroom
+XMN22 n3 active n4 vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ as XMN21
+XMN23 n4 dn_bias vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ matched to XMN20
+XMN24 ramp activeb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ clears the ramp while idle
 
 * VOLTAGE TO CURRENT
 * A2 holds the top of R2 (6 units) at the ramp, so M2 carries ramp/R2. The
 * PMOS input pair works from 0 V to about 0.6 V at VIN = 1.65 V, and the
 * common-source second stage lets g2 reach the 1.3 V that M2 needs at
 * slow_hot, which the first stage alone cannot give.
-XMP40 a2_diode s2 tail2 vin sg13_hv_pmos w=8u l=1u ng=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMP41 o1 ramp tail2 vin sg13_hv_pmos w=8u l=1u ng=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMN40 a2_diode a2_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMN41 o1 a2_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMP45 g2_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP46 g2 activeb g2_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMN47 g2 o1 vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XC4 g2 comp2 cap_cmim w=15u l=15u
-XR4 comp2 o1 vss rppd w=1u l=77u
-XMN42 g2 activeb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN43 dx g2 s2 vss sg13_hv_nmos w=32u l=1u ng=4 ad=12.8p as=12.8p pd=64.8u ps=64.8u
+XMP40 a2_diode s2 tail2 vin sg13_hv_pmos w=8u l=1u ng=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ weak inversion, so the input stays in range at 1.65 V
+XMP41 o1 ramp tail2 vin sg13_hv_pmos w=8u l=1u ng=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ matched to XMP40
+XMN40 a2_diode a2_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ mirror load
+XMN41 o1 a2_diode vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ matched to XMN40
+XMP45 g2_out pg vin vin sg13_hv_pmos w=4u l=2u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 2 uA load of the second stage
+XMP46 g2 activeb g2_out vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ drain switch
+XMN47 g2 o1 vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ second stage, g2 swings to VIN - 0.25 V
+XC4 g2 comp2 cap_cmim w=15u l=15u $ Miller capacitor of A2
+XR4 comp2 o1 vss rppd w=1u l=77u $ 20 kOhm nulling resistor
+XMN42 g2 activeb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ holds M2 off while idle
+XMN43 dx g2 s2 vss sg13_hv_nmos w=32u l=1u ng=4 ad=12.8p as=12.8p pd=64.8u ps=64.8u $ wide, weak inversion: low gate drive for the headroom at slow_hot
 XR40 s2 s2a vss rppd w=1u l=38.65u
 XR41 s2a s2b vss rppd w=1u l=38.65u
 XR42 s2b s2c vss rppd w=1u l=38.65u
@@ -117,73 +119,75 @@ XR45 s2e vss vss rppd w=1u l=38.65u
 
 * M2's current is copied from its PMOS load and subtracted from the 8 uA copy
 * at q; the rest, max(8 uA - ramp/R2, 0), flows in Dw.
-XMP42 dx dx vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u
-XMP43 m_out dx vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u
-XMP44 dm activeb m_out vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN44 dm dm vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMN45 q dm vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMN46 q q vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMP42 dx dx vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u $ M2's load, 8 fingers for up to 10 uA
+XMP43 m_out dx vin vin sg13_hv_pmos w=16u l=2u ng=8 ad=6.4p as=6.4p pd=32.8u ps=32.8u $ copy of M2's current
+XMP44 dm activeb m_out vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ drain switch
+XMN44 dm dm vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ mirror for M2's current
+XMN45 q dm vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ matched to XMN44
+XMN46 q q vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ Dw, 1 um long to keep q near 0.25 pF
 
 * FLOOR ON Q
 * Once the ramp passes the window M2 outruns the 8 uA copy and q would fall to
 * 0 V, so the fall would start late and then catch up. Mq holds q where Dw
 * carries about 10 nA (0.2% of its full scale); the stack is 0.25 uA into
 * 25 Dw fingers.
-XMP62 vq pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN62 vq vq vq2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN63 vq2 vq2 vss vss sg13_hv_nmos w=100u l=1u ng=25 ad=40p as=40p pd=200.8u ps=200.8u
-XC62 vq vss cap_cmim w=26u l=26u
-XMP63 q_in activeb vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN64 q_in vq q vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XMP62 vq pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ 0.25 uA into the replica stack
+XMN62 vq vq vq2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ replica of Mq at its working density
+XMN63 vq2 vq2 vss vss sg13_hv_nmos w=100u l=1u ng=25 ad=40p as=40p pd=200.8u ps=200.8u $ 25 Dw fingers set Dw's floor near 10 nA
+XC62 vq vss cap_cmim w=26u l=26u $ 1 pF holds vq
+XMP63 q_in activeb vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ drain switch
+XMN64 q_in vq q vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ Mq, sized for the 1 uA it supplies past the window
 
 * OUTPUT STEERING
 * Nine times Dw is taken from the 45 uA copy at x and D1 gets the rest, which
 * is zero below the ramp window and exactly 45 uA above it. The cascode on vk
 * holds the sink's drain near q, so the 9:1 ratio does not move with x.
-XMN50 y q vss vss sg13_hv_nmos w=36u l=1u ng=9 ad=14.4p as=14.4p pd=72.8u ps=72.8u
-XMN66 x vk y vss sg13_hv_nmos w=36u l=0.5u ng=4 ad=14.4p as=14.4p pd=72.8u ps=72.8u
-XMN51 x x vss vss sg13_hv_nmos w=1.25u l=0.5u ng=1 ad=0.5p as=0.5p pd=3.3u ps=3.3u
-XMN52 x xreset vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XMN50 y q vss vss sg13_hv_nmos w=36u l=1u ng=9 ad=14.4p as=14.4p pd=72.8u ps=72.8u $ nine Dw fingers
+XMN66 x vk y vss sg13_hv_nmos w=36u l=0.5u ng=4 ad=14.4p as=14.4p pd=72.8u ps=72.8u $ cascode, holds y near q
+XMN51 x x vss vss sg13_hv_nmos w=2u l=0.8u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ D1, 45 uA at about 1.1 V of gate drive
+XMN52 x xreset vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ clears x while idle
 
 * While Dw's gate charges after active rises, the 45 uA copy is dumped by the
 * reset switch, which is released about 200 ns later and closed at once.
-XR50 active late vss rhigh w=1u l=200u
-XC50 late vss cap_cmim w=26u l=26u
-XMP50 xreset active vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMP51 xreset late vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN54 xreset active n5 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN55 n5 late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+XR50 active late vss rhigh w=1u l=200u $ about 200 ns with XC50
+XC50 late vss cap_cmim w=26u l=26u $ 1 pF
+XMP50 xreset active vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small NAND
+XMP51 xreset late vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP50
+XMN54 xreset active n5 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ two-high stack
+XMN55 n5 late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMN54
 
 * FLOOR ON X
 * Below the ramp window the sink exceeds 45 uA. Mk then feeds the difference
-* and holds x where D1 carries about 50 nA, so the output starts from just
-* below conduction instead of from 0 V. The replica stack (0.25 uA into five
+* and holds x where D1 carries about 125 nA, so the output starts from just
+* below conduction instead of from 0 V. The replica stack (0.25 uA into two
 * D1 fingers) runs with the reference core; Mk is fed once x is released.
 * The 1 pF on vk keeps Mk's gate from being bootstrapped up with x, which
 * otherwise overshoots to 0.9 V on release.
-XMP56 vk pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN56 vk vk vk2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-XMN57 vk2 vk2 vss vss sg13_hv_nmos w=6.25u l=0.5u ng=5 ad=2.5p as=2.5p pd=13.3u ps=13.3u
-XC56 vk vss cap_cmim w=26u l=26u
-XMP58 k_in xreset vin vin sg13_hv_pmos w=10u l=0.5u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
-XMN59 k_in vk x vss sg13_hv_nmos w=26u l=1u ng=2 ad=10.4p as=10.4p pd=52.8u ps=52.8u
+XMP56 vk pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ 0.25 uA into the replica stack
+XMN56 vk vk vk2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ replica of Mk at its working density
+XMN57 vk2 vk2 vss vss sg13_hv_nmos w=4u l=0.8u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ two D1 fingers set the floor near 125 nA
+XC56 vk vss cap_cmim w=26u l=26u $ 1 pF holds vk
+XMP58 k_in xreset vin vin sg13_hv_pmos w=10u l=0.5u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ feeds Mk once x is released
+XMN59 k_in vk x vss sg13_hv_nmos w=26u l=1u ng=2 ad=10.4p as=10.4p pd=52.8u ps=52.8u $ Mk, supplies up to 30 uA past the window
 
 * OUTPUT DEVICE
-* 500 fingers of D1 for 22.5 mA at typ. Short channels keep the gate near
-* 1 pF, and D1 sits close to the drain voltage that vout gives the output.
-XMN53 vout x vss vss sg13_hv_nmos w=625u l=0.5u ng=500 ad=250p as=250p pd=1250.8u ps=1250.8u
+* 503 fingers of D1 for 22.6 mA at typ, which centres the rppd spread in 20 to
+* 25.5 mA. D1's drain sits at x (1.0 to 1.25 V over the corners) and the
+* output's at vout; 0.8 um channels keep that mismatch under 1% while the gate
+* stays near 3 pF.
+XMN53 vout x vss vss sg13_hv_nmos w=1006u l=0.8u ng=503 ad=402.4p as=402.4p pd=2012.8u ps=2012.8u $ 503 D1 fingers
 
 * DETECTORS
-* The 0.25 uA pull-ups run with the reference core and draw current only while
+* The pull-ups run with the reference core and draw current only while
 * their detector conducts. There is no feedback from active, because a
 * regenerative turn-off stalled the simulator.
-* quiet rises when D1 carries less than 0.25 uA. full rises when Dw is below
+* quiet rises when D1 carries less than 0.5 uA. full rises when Dw is below
 * 0.25 uA, 15 mV of ramp short of the final value; the ramp runs on past it
 * while the detector switches, and Dw is down at its floor by then. The
 * cascode keeps the swing of full off q, where it would kink the fall.
-XMN60 quiet x vss vss sg13_hv_nmos w=1.25u l=0.5u ng=1 ad=0.5p as=0.5p pd=3.3u ps=3.3u
-XMP60 quiet pg vin vin sg13_hv_pmos w=2u l=8u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-XMN61 full_c q vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMN65 full vk full_c vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XMP61 full pg vin vin sg13_hv_pmos w=2u l=8u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XMN60 quiet x vss vss sg13_hv_nmos w=2u l=0.8u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ one D1 finger
+XMP60 quiet pg vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ 0.5 uA threshold
+XMN61 full_c q vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ one Dw finger
+XMN65 full vk full_c vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ cascode isolates q from the detector swing
+XMP61 full pg vin vin sg13_hv_pmos w=2u l=8u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ 0.25 uA threshold
 .ends

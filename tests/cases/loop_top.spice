@@ -1,0 +1,9 @@
+* Top of the small regulator: the cells come in through an include, as in top/ldo.spice.
+.include loop_cells.spice
+
+.subckt ldo vin vss vref vout vsense nb
+Xea vin vss nb vref vsense ea mini_amp
+Xgain vin vss nb ea vsense gate mini_gain
+Xdis vin vss nb vsense gate mini_dis
+Xpass vin vss gate vout mini_pass
+.ends ldo
