@@ -12,6 +12,9 @@ Iload vout 0 {iload}
 Vx vsense vout dc 0 ac 0
 Ix 0 vout dc 0 ac 0
 .control
+* Where the operating point fails, ngspice falls back to a transient from the node sets. Its default
+* 10 us ends before the outer loop has settled (about 20 us), so the fallback runs 60 us.
+optran 1 1 1 100n 60u 0
 save vout vsense i(vx)
 let index = 0
 foreach load 0 100u 1m 5m 20m

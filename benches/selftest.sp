@@ -5,28 +5,11 @@ Whole self-test at one corner, sequencer in the loop
 .model bist_sequencer_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/bist_sequencer.vvp"] delay=100p)
 
 .param vref=1.2 period=100n
+* The output settles from its start-up overshoot about 10 us after the ramp, before reset is released.
+.param t_clock=10u t_reset=11.5u t_start=11.92u
+.include tester.inc
 
-* SUPPLY AND REFERENCE
-Vsup sup 0 {vdd}
-Rsup sup vin 0.5
-Vr ref 0 {vref}
-Rref ref vref 10k
-
-* TESTER CLOCK AND CONTROLS, 1.2 V DOMAIN
-Vclk clk_source 0 pulse(0 1.2 {period/2 - 1n} 2n 2n {period/2 - 2n} {period})
-Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 500n 0 502n 1.2)
-Rrst rst_source rst_n 1k
-Vstart start_source 0 pwl(0 0 920n 0 922n 1.2 1120n 1.2 1122n 0)
-Rstart start_source start 1k
-
-* DEVICE UNDER TEST AND ITS LOAD DOMAIN
-Xdut vin 0 vref vout vout clk rst_n start sdo done ldo_bist
-Cl vout 0 100p
-Csdo sdo 0 1p
-Cdone done 0 1p
-
-.tran 1n 43.6u
+.tran 10n 53.8u
 
 .control
 save vout clk sdo done xdut.load_en xdut.test_en
@@ -43,7 +26,7 @@ let before_off = t_off - 1u
 let window_end = t_off + 16u
 
 * DEVIATION AND DC ERROR
-meas tran vout_idle avg v(vout) from=600n to=$&before_test
+meas tran vout_idle avg v(vout) from=10u to=$&before_test
 meas tran vout_before_on avg v(vout) from=$&before_on to=$&t_on
 meas tran vout_min_on min v(vout) from=$&t_on to=$&t_off
 meas tran vout_before_off avg v(vout) from=$&before_off to=$&t_off

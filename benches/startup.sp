@@ -1,5 +1,6 @@
 * start-up on a supply ramp from 0 V, 10 us and 1 ms
 .include ../top/ldo.spice
+.include ../cells/bist_ladder.spice
 .param ramp=10u
 
 * SUPPLY AND REFERENCE
@@ -12,15 +13,31 @@ Rref ref vref 10k
 Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
 
+* WINDOW LADDER
+* The ladder hangs on the vref pin in the product. Here it has a copy of the reference pin that
+* ramps with VIN, so the regulator's own rows see the steady reference and the taps show how long
+* they take to settle after the tester powers the reference up.
+Vrl refl 0 pwl(0 0 {ramp} {vref})
+Rrl refl vrefl 10k
+Xladder vrefl 0 lo hi bist_ladder
+
 .control
 * The beta-multiplier branch current is read from the kit resistor's own instance (r3_cmc reports it as ibody).
 * settle_us counts from the start of the ramp, and equals the run's length when the output never settles within 2%.
-save v(vout) @n.xdut.xbias.xrs.nr1[ibody]
+* taps_settle_us counts from the end of the ramp until both taps stay within 0.5 mV of their
+* final values (0.67 mV at the output, a twentieth of the window's edge limit).
+save v(vout) @n.xdut.xbias.xrs.nr1[ibody] v(lo) v(hi)
 
 * FAST RAMP
-tran 200n 200u 0 200n
-meas tran settled avg v(vout) from=190u to=200u
-meas tran branch avg @n.xdut.xbias.xrs.nr1[ibody] from=190u to=200u
+tran 200n 1.5m 0 400n
+meas tran settled avg v(vout) from=390u to=400u
+meas tran branch avg @n.xdut.xbias.xrs.nr1[ibody] from=390u to=400u
+meas tran lo_end find v(lo) at=1.5m
+meas tran hi_end find v(hi) at=1.5m
+let off_tap = (abs(v(lo) - lo_end) gt 0.5m) + (abs(v(hi) - hi_end) gt 0.5m)
+let last_tap = vecmax((off_tap gt 0) * time)
+let value = 1e6 * last_tap - 10
+echo "taps_settle_us = $&value"
 meas tran peak max v(vout)
 let outside = abs(v(vout) - 1.2) gt 0.024
 let last = vecmax(outside * time)

@@ -73,3 +73,81 @@ Sequencer cosimulation
 * ngspice neither expands nor keeps the case of ``$ROOT`` in an ivlng ``sim_args`` and goes on after
   failing to open the file. The benches keep ``$ROOT``, which signoff replaces, and a hand run
   substitutes it first.
+
+Pass gate could not rise to VIN at 125 C and 1.65 V
+---------------------------------------------------
+
+At slow_hot the dc bench read +17.7 % at no load: the Mc3 and pull-up PMOS devices, at the density
+of the bias units, left saturation 0.3 V below VIN, so the gate could not shut the 4 mm pass device
+against its leakage. Mc2, Mc3 and the six pull-ups are now four times wider (32 um by 2 um) and the
+pull-ups take their gate from a low-density diode of their own. They stay saturated to within
+0.15 V of VIN and the dc bench reads +1.3 % there.
+
+Dropout over the limit with a 2.5 mm pass device
+------------------------------------------------
+
+With the architecture's 2.5 mm the dropout bench read 362 mV at slow_hot against the 300 mV limit,
+because the gate could not be pulled below its 0.35 V floor. The pass device is 4 mm by 0.5 um
+(160 fingers), which gives 250 mV, at the cost of a larger gate capacitance for the transient.
+
+Tail degeneration costs offset
+------------------------------
+
+The 240 kOhm between the amplifier's split tails lowers its transconductance for the loop, and in
+doing so raises the input-referred offset of the folded mirror and cascodes: the dc bench with
+mismatch read 6.9 % (3 sigma) at typ and 20 % at slow_hot. Removing the degeneration dropped the
+no-load margin to 3.6 degrees in the loop bench, so it stays, and dc_output_mismatch stays open.
+
+Load step: three attempts that did not reach the limit
+------------------------------------------------------
+
+The step bench reads 340 mV of undershoot and 380 mV of overshoot at typ on the committed circuit,
+against 80 mV each. The main path's transconductance from vsense to pass-gate current at the step's
+frequencies is about 25 uS (Mc1 behind 40 kOhm, Kc = 1), and the discharge path moves only
+Cc1 x dVout of charge into a gate of about 10 pF. Both were set by phase margin. Treating the loop
+as proportional (Gm_p) and derivative (G_d, the effective capacitance from dVout/dt to gate current)
+control, the margin needs about Gm_p < G_d^2 g_mp / (3 Cg C_L), while tracking the 20 mA/us ramp
+within 40 mV needs Gm_p g_mp > Cg k / 40 mV, about 5e-6 S^2. At no load (g_mp near 0.5 mS) that
+asks for G_d near 200 pF, and at 20 mA for 1 pF: the fast paths would have to be scheduled by the
+pass current over two decades, with their own delay well under 10 ns. None of the three attempts
+managed that, and none is in the design.
+
+1. Class-B boost stages that pull the gate down or up while the output is outside a window, with Cc1
+   switched in only while they act: 87 mV and 54 mV at typ, but loop margins of 8 to 17 degrees at
+   fast_cold, and the output held 48 mV low at fast_hot.
+2. A block of dead-zone boost stages (a fall-rate detector from a 5 pF MIM through a common-gate device,
+   and a window pair on vsense and vref with an 18 mV dead zone, both mirrored onto the gate). With a
+   gain of 20 they relay-oscillated at 3 V peak to peak; with gains of 5 to 10 and a pass-replica
+   limiter the best was 88 mV and 336 mV at typ, with a +-80 mV burst after the first kick and the
+   window pull-down still on at 20 mA DC.
+3. The same idea with the window pair's tail scheduled by a 1/1000 pass replica (about Iu^2/I), a
+   ratio-set dead zone and small rate capacitors on the pair: 90 mV and 52 mV at typ in the step
+   bench, with 25 MHz ringing for 0.5 us, 30 uA more quiescent current, and loop margins of 0.5,
+   86, -1.7, 3.6 and 29.5 degrees at 0, 0.1, 1, 5 and 20 mA.
+
+The step rows stay open with the committed circuit's figures; a fix needs the fast path rebuilt
+with the two-decade scheduling above, or a gate buffer that lowers Cg seen by the gain stage.
+
+Loop bench linearised at an unsettled point
+-------------------------------------------
+
+Where the loop bench's operating point failed (5 and 20 mA at typ, most loads at fast_cold),
+ngspice's transient fallback ran its default 10 us and stopped with the output 50 to 60 mV low, and
+at 0.1 and 1 mA the two injection runs of Tian's method sat at different points (1.16 and 1.20 V).
+A copy of the bench deck that printed the pass device's operating point after each AC run showed
+it while the loop model was being compared with the bench. The bench now runs the fallback for 60 us (``optran``), after which both runs sit at
+the settled output at every load; the typ margins moved by under 0.1 degree.
+
+Self-test bench ran past its time limit
+---------------------------------------
+
+The whole-circuit self-test first failed at its operating point: with VIN at its full value the
+operating point did not converge (gmin and source stepping and the transient fallback all failed,
+with a singular matrix reported inside bist_load). The bench now ramps VIN from 0 V, so the
+operating point is the unpowered circuit, and releases the sequencer once the output has settled
+from its start-up overshoot. It then ran past 25 minutes at typ. Each 2 ns edge costs about 50 time
+points at the project's reltol of 1e-4, and with the latches, the level shifters and the test load
+switching the bench takes about 600 points a clock cycle over 480 cycles. At reltol 1e-3 it was
+twice as fast but stopped with 'timestep too small' on a ladder tap during the load step, and the
+cosimulation reported time going backwards, so the bench keeps 1e-4; the run's time limit is
+raised with patience = 2 instead, and the architecture's 300 s budget for the bench stays open.

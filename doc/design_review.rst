@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The table keeps each finding's failing case, its severity, the fix that was built (or why none
+was), the bench or run that covers it and what that run showed. Figures name the run that made
+them: W2 is the whole run of 24 December 2026 that the README's table gives. Where a finding has
+not been run yet, the table says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 22 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - what the run showed
+   * - DR1
+     - A PMOS Mb can't stay saturated, because Mf's body effect lifts V_GS(Mf) above V_SG(Mb), so
+       the local gain g_mb R_b collapses.
+     - blocks the technique
+     - NMOS Mb as in the paper, its gate driven from gb through a PMOS source follower in its own
+       well, so gb sits a few hundred mV up.
+     - ``discharge_op`` bench (V_DS - V_dsat of Mb, gb, gf, g_mb R_b at no load and 20 mA)
+     - W2 at all five corners: g_mb R_b at no load and 20 mA is 179 and 181 at typ, 121 and 115 at slow_cold, 182 and 184 at fast_cold, 156 and 157 at fast_hot, but 0.85 and 0.52 at slow_hot, where gf sits only 0.17 V under VIN and Ib's PMOS leaves saturation; the row discharge_local_gain is open there. Mb's V_DS - V_dsat is 0.71 V or more everywhere; gb is 0.38 to 0.64 V, and 0.81 V at fast_hot, above the planned 0.25 to 0.5 V.
+   * - DR2
+     - A five-transistor amplifier holds ea at V_GS(Mc1) while its mirror diode sits near VIN, so
+       its systematic offset and line error scale with VIN.
+     - blocks dc_output at 3.6 V
+     - Folded amplifier whose NMOS mirror diode replicates Mc1 and its 40 kOhm degeneration.
+     - ``dc`` bench, V(ea) - V(dm) beside the error at 1.65 and 3.6 V
+     - W2: V(ea) - V(dm) at no load is -71 to +168 mV over the five corners at 1.65 and 3.6 V (168 mV at fast_hot, 1.65 V), and the output error is -0.16 to +1.27 %; dc_output is met.
+   * - DR3
+     - The window budget left out the regulator's DC error.
+     - costs sort yield
+     - The selftest bench prints the deviation and the DC error in test mode beside the count.
+     - ``selftest`` bench
+     - W2: under the test load the output fell 246 mV and rose 276 mV at typ (215 to 360 mV under, 271 to 372 mV over at slow_hot, slow_cold and fast_hot), with the output 6.8 mV low at typ and -15.3 to +8.6 mV off 1.2 V elsewhere just before load_en; counts 51, 58, 64 and 38, pass 0. fast_cold did not finish within 60 minutes. The test-mode shift figure is not clean (see the open items). Mismatch samples of the self-test have not run.
+   * - DR4
+     - An RC-shaped test load has a peak slope of 2.2 I over its 10 to 90 % time, and its reference
+       drew from vref behind 10 kOhm.
+     - blocks selftest at fast corners
+     - Linear ramp from a MIM charged by a copy of a vref/rppd current taken from VIN.
+     - ``bist_load`` bench (current, 10 to 90 % time, peak di/dt, vref dip)
+     - W2 at all five corners: 20.2 to 25.4 mA, 10 to 90 % rise in 739 to 1131 ns, peak slope 16.5 to 30.8 mA/us (0.82 to 1.54 times 20 mA/us; slow_hot is just under the planned 0.85), vref moved by 0.021 mV at most. The row bist_load_current is met.
+   * - DR5
+     - StrongARM kickback through a high-impedance divider shifts both window edges by 20 to
+       27 mV, and the unit matching of rhigh needs area.
+     - blocks the window rows
+     - A 10 uA divider of identical rhigh units with MIM capacitors across its sections in the same
+       ratio (see R2 below), 15 pF on each ladder tap, identical ladder units.
+     - ``window`` bench, divider and tap voltages at the decision instant
+     - W2, nominal at typ: divider 0.9444 V, high tap 0.9447 V and low tap 0.8548 V at the decision instant, 0.08 mV of kickback left (0.63 mV peak). With 30 mismatch samples at each corner the edges lie within -8.6 and +7.3 mV (high) and -7.8 and +6.5 mV (low), 3 sigma about the mean; both window rows are met.
+   * - DR6
+     - Only the bleed pulls VOUT down, at 0.07 mV/us, so an overshoot takes hundreds of us to
+       return.
+     - blocks step_recovery
+     - ldo_assist, a pull-down of about 1 mA behind a 200-unit mirror that conducts only while a
+       1/13 replica of the pass device says the pass device is off.
+     - ``step`` bench, VOUT 10 us after the release and the recovery figure
+     - W2: VOUT 10 us after the release is 1.1895 V at typ, 1.1848 V at slow_cold, 1.2375 V at slow_hot, 1.1964 V at fast_cold and 1.1791 V at fast_hot. The step bench's second rise, 12 us after the release, undershoots 374 mV at typ against 340 mV on the first. Recovery is 10.2 us at typ and 8.3 us at fast_cold, and the other corners do not come back within 12 mV before the record ends; step_recovery is a stretch row and stays open.
+   * - DR7
+     - The paper's pole and zero expressions drop C_GS and C_L, and no Cc1 holds 45 degrees at both
+       0 and 20 mA.
+     - blocks phase_margin
+     - Degenerated Mc1 with Kc = 1, a degenerated amplifier pair and a 24 pF Cc2 for the outer loop,
+       Cc1 at 3.6 pF, sized with the loop bench; the Python loop model is ``ldopy/loopmodel.py``.
+     - ``loop`` bench; ``python3 -m ldopy.loopmodel``
+     - Loop bench runs (``signoff sim signoff/ldo.toml loop --samples 0``) before the bench's operating point was settled with optran, beside ``python3 -m ldopy.loopmodel --bench`` on the same runs. Phase margin, model against bench, at 0 / 0.1 / 1 / 5 / 20 mA: typ 48.4/84.2/57.7/47.0/45.2 against 46.7/85.1/57.9/47.0/45.7; slow_hot 50.9/81.1/57.0/48.9/91.6 against 50.3/81.8/57.6/49.0/92.8; fast_cold 50.6/86.3/64.0/51.4/48.3 against 51.6/87.0/63.9/51.1/48.6. In W2 the bench's worst margin is 43.8 degrees at slow_cold (phase_margin open there) and 45.7 to 50.0 elsewhere.
+   * - DR8
+     - A 30 mV undershoot from no load needs about 40 uA into the pass gate within 16 ns, which the
+       main path cannot give.
+     - risks the selftest rows
+     - Open. A 3.6 pF Cc1 carries only about 25 uA at the dip, and the quiescent headroom was not
+       spent on the fast path; see the failure notes.
+     - ``step`` bench (pass current 20 ns into the edge, peak Mf and gate currents)
+     - W2 at all five corners: 20 ns into the rising edge the pass current has risen by only 4.4 to 12.6 uA against the load's 0.4 mA, Mf's current peaks 19.5 to 29.8 uA above its bias within 200 ns, the gain stage adds 2.6 to 5.0 uA of sink, and the gate has moved 19 to 21 mV. Undershoot is 374 to 503 mV. Still open; three attempts are in the failure notes.
+   * - DR9
+     - Rail-to-rail gates at VIN = 3.6 V exceed the process's 3.3 V V_GS rating.
+     - reliability, not checked by signoff
+     - Kept, as the kit's I/O cells do. No node goes beyond the rails.
+     - stress script over the fast-corner selftest and startup runs
+     - Not built yet (listed in the open items).
+   * - DR10
+     - A Kc fault can't fail model agreement, and a schematic-only Cc1 fault never reaches the step
+       rows once the core is extracted.
+     - the fault plan would not work
+     - Faults aimed at short benches (Rf shorted for the loop bench).
+     - the faults check of signoff
+     - Not built yet (listed in the open items).
+   * - DR11
+     - The ladder taps settle with a time constant near 40 us after power-up.
+     - costs test time
+     - The datasheet will give the wait before start.
+     - startup bench, taps' settling time
+     - W2: after a 10 us ramp of the reference the taps stay within 0.5 mV of their final values
+       from 547 us (fast_hot) to 1398 us (slow_cold), 1016 us at typ: a time constant near 140 us,
+       not 40 us, because the 57/80 tap sits behind about 4.5 MOhm. The wait before start is
+       therefore about 1.5 ms.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - status
+     - fix or reason
+     - covered by
+   * - R1
+     - Latch samples 100 ns apart can miss a dip of a few tens of ns, and load_en launched by the
+       same clock fixes the sample phase, so a short deep dip passes.
+     - partly fixed
+     - load_en is launched on the falling clock edge, so the first sample falls half a period after
+       the load starts. The bench case is built: selftest_dip holds the output with a source that
+       dips 100 mV 32 ns after load_en rises and is back inside 60 mV at 60 ns; in W2 the count is
+       1 and the pass bit 0 (row selftest_catches_dip, met). Stepping the clock's low time between
+       repeated runs is not built yet.
+     - ``selftest_dip`` bench; open items
+   * - R2
+     - A 2 kOhm divider draws about 112 uA in test mode, which preloads the pass device and removes
+       the hardest part of the no-load step.
+     - fixed
+     - The divider draws about 10 uA, and MIM capacitors across its sections in the same 1:3 ratio
+       keep its bandwidth and absorb the latch kickback.
+     - ``window`` bench; the selftest bench's test-mode shift figure is still mixed with the
+       output's start-up settling (open items)
+   * - R3
+     - The assist was said to be unneeded because the bleed discharges 100 pF at 100 mV/us.
+     - not a fault
+     - 10 uA into 100 pF is 0.1 mV/us, so the bleed alone needs about 800 us for 80 mV, and the
+       assist's 1 mA gives 10 mV/us, not 10 mV/ns. The assist stays.
+     - ``step`` bench, recovery
+   * - R4
+     - A dead test load, latch clock or latch output gives count 0 and a pass.
+     - open
+     - A check that forces the divider node above and then below the window before the step, and
+       requires each latch to assert, is not built yet. The datasheet will ask the tester to
+       check that the VIN current rises by about 20 mA while load_en is high.
+     - open items
+
+Departures from the architecture
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - block
+     - the architecture
+     - the first cut, and why
+   * - ldo_pass
+     - W near 2.5 mm
+     - 4 mm by 0.5 um: with 2.5 mm the dropout bench read 362 mV at slow_hot against 300 mV; 4 mm
+       gives 250 mV (W2).
+   * - ldo_gain
+     - Mc3 = Kc x Mc2 sources the gate current that balances I2 and Is
+     - Kc = 1 and six fixed pull-up units from a low-density diode carry the balance, because a
+       larger Kc g_mc1 left no phase margin; Cc2 is 24 pF and Rf 5 kOhm.
+   * - ldo_discharge
+     - Cc1 near 20 pF
+     - 3.6 pF, the most that kept 45 degrees at 20 mA in the loop bench; the step rows stay open.
+   * - ldo_ea
+     - folded pair at 2 x 10 uA
+     - the same, with 240 kOhm between the split tails to lower its transconductance for the loop,
+       at the cost of offset (dc_output_mismatch open).
+   * - bist_divider
+     - about 2 kOhm Thevenin resistance, about 112 uA
+     - 120 kOhm of identical units, about 10 uA, with MIM capacitors across its sections in the
+       same 1:3 ratio (second review, R2).
+   * - bist_ladder
+     - taps behind about 2.5 MOhm, 40 us to settle
+     - taps behind about 4.5 MOhm at typ: 80 units of about 280 kOhm keep the current under 0.1 uA
+       at fast_hot, and the taps take about 1 ms to settle (DR11).

@@ -1,0 +1,104 @@
+# Capacitor-less LDO with wafer-sort self-test (IHP SG13G2)
+
+A hard macro that regulates the 1.65 to 3.6 V I/O supply down to a 1.2 V rail for an on-chip
+sg13g2_stdcell domain of up to 20 mA, with no external capacitor and the domain's own 100 pF as the
+only load capacitance, from -40 to 125 C. The regulator follows the transient-improved topology of
+Wang et al. (A Capacitor-less Transient-Response-Improved CMOS Low-Dropout Regulator, sections 3
+and 4): an error amplifier and the Mc1 to Mc3 gain stage drive a PMOS pass device, a unilateral
+discharge path (Mf, Mb, Cc1) pulls the pass gate down on an undershoot, and a charge path (Cc2 and
+Rf into the gain stage) pulls it up on an overshoot. A self-test mode lets a wafer-sort tester check
+the load transient on chip. An HV NMOS load steps the output, two StrongARM latches compare a
+divided output against a window of 1.2 V plus or minus 60 mV, and a SystemVerilog sequencer counts
+the samples outside the window and shifts the count out with a pass bit.
+
+```
+            VIN (1.65..3.6 V)
+   +------------+-------------+--------------+----------------+
+   |            |             |              |                |
+ ldo_bias -nb,pb-> ldo_ea --ea--> ldo_gain --gate--+--> ldo_pass ---+--> VOUT --+-- load, 100 pF
+ (beta mult.)  vref ->|  ^          ^  (Mc1..Mc3, |   (PMOS pass,   |           |
+               (10k)  |  |          |   Cc2, Rf)  |    rhigh bleed) |           |
+                      |  |          |             +-- ldo_assist ---+           |
+                      |  +-- VSENSE +-------------+-- ldo_discharge             |
+                      |      ^                        (Mf, Mb, Cc1, C0)         |
+                      |      +--------------- sense at the load ----------------+
+   self-test (VIN domain)                           sequencer (1.2 V domain)
+   bist_ladder: vref -> 0.855 V, 0.945 V             bist_sequencer.sv (d_cosim)
+   bist_divider: 0.75 x VOUT, 10 uA, MIM-balanced    clk, rst_n, start
+   bist_latch x2 (StrongARM) -- bist_leveldown -->   -> test_en, load_en, sdo, done
+   bist_load: 22.5 mA ramps  <-- bist_levelup ----
+```
+
+## Results
+
+From the whole run W2, `signoff run signoff/ldo.toml` on 24 December 2026 (started 05:51 UTC), on
+the circuit of this commit: every block as a schematic, no mismatch unless the row says so, five
+corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
+fast_hot ff 3.6 V at -40 and 125 C). The verdict was SIGNOFF OPEN: every failure below stands in
+`signoff/pending`.
+
+| row | limit | W2: worst, where | status |
+|---|---|---|---|
+| step_undershoot | 80 mV | 503 mV at fast_cold (374 at typ) | open |
+| step_overshoot | 80 mV | 446 mV at slow_hot (380 at typ) | open |
+| step_recovery (stretch) | 10 us | 10.2 us at typ; not back within 12 mV at slow_hot, slow_cold, fast_hot | open |
+| phase_margin, 0 to 20 mA | 45 deg | 43.8 deg at slow_cold (45.7 at typ) | open |
+| startup_output | +-2 % | 1.03 % at slow_hot | met |
+| startup_bias | 1 uA | 3.81 uA at slow_cold | met |
+| dropout, slow_hot | 300 mV | 250 mV | met |
+| quiescent_current, typ | 140 uA | 111 uA | met |
+| dc_output, 1.65 and 3.6 V | +-2 % | 1.27 % at fast_hot, 1.65 V | met |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | 15.8 % at slow_hot | open |
+| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
+| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
+| selftest_typ | pass 1 | pass 0, count 51; output 246 mV under and 276 mV over under the test load | open |
+| selftest | pass 1 | pass 0 at typ, slow_hot, slow_cold, fast_hot (counts 51, 58, 64, 38); fast_cold did not finish in 60 min | open |
+| model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
+| sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
+| discharge_local_gain (project row) | 10 | 0.85 at slow_hot, no load (121 or more elsewhere) | open |
+| discharge_mb_saturated (project row) | 0 V | 0.71 V at fast_cold | met |
+| bist_load_current (project row) | 20 to 25.5 mA | 20.2 to 25.4 mA | met |
+| sequencer_cosim (project row) | 1 | 1 | met |
+| selftest_catches_dip (project row) | pass 0 | pass 0, count 1 | met |
+
+The regulator regulates, starts and drops out within its rows, and the self-test counts what it
+sees, but the load step is four to six times over its limit, so the self-test fails the part at
+every corner that finished. The causes and the three attempts at the step are in
+`doc/failures.rst`; the design-review findings and what their runs showed are in
+`doc/design_review.rst`.
+
+## Getting started
+
+The project needs `signoff`, the sign-off command installed on every machine of this kind, with
+ngspice 45 (with d_cosim and the ivlng shim), Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure stands on the list of open items, `signoff/pending`.
+
+On a fresh machine, as root:
+
+| command | what it does |
+|---|---|
+| `make setup selftest` | the main job: the whole self-test at typ, every analog block as transistors and the sequencer in the loop; prints the count, the pass bit and the deviation |
+| `make setup test` | the tests: pytest on the measurement code, then `signoff run signoff/ldo.toml` whole |
+
+`make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
+that the tools and the kit are there. `.ci/run` runs the second command and prints
+`signoff/pending`. The main job takes about half an hour of one core. The whole run took
+64 minutes of wall time on 8 cores, most of it in the five self-test runs, against the 30 minutes
+planned for CI; that stands in the open items too. While designing, `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0`
+runs one bench at one corner.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | leaf blocks, one hand-written SPICE subcircuit a file |
+| `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
+| `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
+| `benches/` | plain ngspice decks, one a row group of the specification |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), the small-signal loop model (`loopmodel.py`) and gm/ID lookup |
+| `sizing/` | the gm/ID sweep and the tables it wrote |
+| `model/`, `layout/` | not built yet: the Verilog-A model and the layout script of the core |
+| `tests/` | pytest cases; self-made inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `doc/` | design review, design failures, sequencer notes |
