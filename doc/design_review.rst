@@ -62,7 +62,7 @@ Findings on the plan
      - ldo_assist, a pull-down of about 1 mA behind a 200-unit mirror that conducts only while a
        1/13 replica of the pass device says the pass device is off.
      - ``step`` bench, VOUT 10 us after the release and the recovery figure
-     - W2: VOUT 10 us after the release is 1.1895 V at typ, 1.1848 V at slow_cold, 1.2375 V at slow_hot, 1.1964 V at fast_cold and 1.1791 V at fast_hot. The step bench's second rise, 12 us after the release, undershoots 374 mV at typ against 340 mV on the first. Recovery is 10.2 us at typ and 8.3 us at fast_cold, and the other corners do not come back within 12 mV before the record ends; step_recovery is a stretch row and stays open.
+     - W2: VOUT 10 us after the release is 1.1895 V at typ, 1.1848 V at slow_cold, 1.2375 V at slow_hot, 1.1964 V at fast_cold and 1.1791 V at fast_hot. After the release the output overshoots 330 to 446 mV and then, while the assist pulls, falls 374 mV below its level before the release at typ, 500 and 503 mV at slow_cold and fast_cold and 109 mV at fast_hot (none at slow_hot): those dips are the worst undershoots of the step rows. The second rise, 12 us after the release, undershoots 298 to 429 mV, within 5 mV of the first. Recovery is 10.2 us at typ and 8.3 us at fast_cold, and the other corners do not come back within 12 mV before the record ends; step_recovery is a stretch row and stays open.
    * - DR7
      - The paper's pole and zero expressions drop C_GS and C_L, and no Cc1 holds 45 degrees at both
        0 and 20 mA.
@@ -133,11 +133,15 @@ Second review of the plan
      - ``window`` bench; the selftest bench's test-mode shift figure is still mixed with the
        output's start-up settling (open items)
    * - R3
-     - The assist was said to be unneeded because the bleed discharges 100 pF at 100 mV/us.
-     - not a fault
-     - 10 uA into 100 pF is 0.1 mV/us, so the bleed alone needs about 800 us for 80 mV, and the
-       assist's 1 mA gives 10 mV/us, not 10 mV/ns. The assist stays.
-     - ``step`` bench, recovery
+     - The assist was said to be unneeded because the bleed discharges 100 pF at 100 mV/us, and to
+       pull the output far too low after a 20 to 0 mA step.
+     - open
+     - The arithmetic is wrong: 10 uA into 100 pF is 0.1 mV/us, so the bleed alone needs about
+       800 us for 80 mV, and the assist's 1 mA gives 10 mV/us, not 10 mV/ns. The hazard is real:
+       in W2 the output falls 109 to 503 mV below its level before the release while the assist
+       pulls (DR6). The assist stays, since without it the 330 to 446 mV overshoot would take
+       milliseconds to return; it needs to let go as the output comes back, which is not built.
+     - ``step`` bench, deviation in both directions after each edge; open items
    * - R4
      - A dead test load, latch clock or latch output gives count 0 and a pass.
      - open

@@ -101,8 +101,8 @@ no-load margin to 3.6 degrees in the loop bench, so it stays, and dc_output_mism
 Load step: three attempts that did not reach the limit
 ------------------------------------------------------
 
-The step bench reads 340 mV of undershoot and 380 mV of overshoot at typ on the committed circuit,
-against 80 mV each. The main path's transconductance from vsense to pass-gate current at the step's
+On the committed circuit the step bench reads 340 mV of undershoot on the rising edge and 380 mV
+of overshoot on the release at typ, against 80 mV each (whole run W2). The main path's transconductance from vsense to pass-gate current at the step's
 frequencies is about 25 uS (Mc1 behind 40 kOhm, Kc = 1), and the discharge path moves only
 Cc1 x dVout of charge into a gate of about 10 pF. Both were set by phase margin. Treating the loop
 as proportional (Gm_p) and derivative (G_d, the effective capacitance from dVout/dt to gate current)
@@ -151,3 +151,13 @@ switching the bench takes about 600 points a clock cycle over 480 cycles. At rel
 twice as fast but stopped with 'timestep too small' on a ladder tap during the load step, and the
 cosimulation reported time going backwards, so the bench keeps 1e-4; the run's time limit is
 raised with patience = 2 instead, and the architecture's 300 s budget for the bench stays open.
+
+The assist pulls the output far below after a release
+-----------------------------------------------------
+
+With the 0, 20, 0, 20 mA step bench the worst undershoot of W2 is not on a rising edge: after the
+release the output overshoots 330 to 446 mV, the pass gate reaches VIN, the 1 mA assist turns on
+and holds on until the gain stage lets the gate down again, and the output falls 374 mV below its
+level before the release at typ and about 500 mV at slow_cold and fast_cold. The assist senses the
+pass gate, not the output, so it cannot tell that the output is already low. Not fixed yet; a pull-
+down that also stops as the output returns to its level is the next step.

@@ -39,7 +39,7 @@ fast_hot ff 3.6 V at -40 and 125 C). The verdict was SIGNOFF OPEN: every failure
 
 | row | limit | W2: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 503 mV at fast_cold (374 at typ) | open |
+| step_undershoot | 80 mV | 503 mV at fast_cold (374 at typ), both after the release while the assist pulls; 298 to 434 mV on the rising edges | open |
 | step_overshoot | 80 mV | 446 mV at slow_hot (380 at typ) | open |
 | step_recovery (stretch) | 10 us | 10.2 us at typ; not back within 12 mV at slow_hot, slow_cold, fast_hot | open |
 | phase_margin, 0 to 20 mA | 45 deg | 43.8 deg at slow_cold (45.7 at typ) | open |
