@@ -156,8 +156,9 @@ The assist pulls the output far below after a release
 -----------------------------------------------------
 
 With the 0, 20, 0, 20 mA step bench the worst undershoot of W2 is not on a rising edge: after the
-release the output overshoots 330 to 446 mV, the pass gate reaches VIN, the 1 mA assist turns on
-and holds on until the gain stage lets the gate down again, and the output falls 374 mV below its
-level before the release at typ and about 500 mV at slow_cold and fast_cold. The assist senses the
-pass gate, not the output, so it cannot tell that the output is already low. Not fixed yet; a pull-
-down that also stops as the output returns to its level is the next step.
+release the output overshoots 330 to 446 mV and then falls 374 mV below its level before the
+release at typ and about 500 mV at slow_cold and fast_cold. The assist senses the pass gate, not
+the output, so it stays on for as long as the gate sits near VIN, even once the output is low; the
+step bench did not record the gate or the assist current, so this cause is read from the circuit,
+not from the run. Not fixed yet; a pull-down that also stops as the output returns to its level is
+the next step.
