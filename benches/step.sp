@@ -8,8 +8,8 @@ Rref ref vref 10k
 Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
 Vload vout load_node 0
-* The second rise comes 12 us after the release, once the assist has let go, and shows whether a
-* step that follows a release starts from a clean state.
+* The second rise comes 12 us after the release and shows whether a step that follows a release
+* starts from a clean state.
 Iload load_node 0 pwl(0 0 5u 0 6u 20m 25u 20m 26u 0 38u 0 39u 20m)
 .tran 2n 50u
 

@@ -162,3 +162,20 @@ the output, so it stays on for as long as the gate sits near VIN, even once the 
 step bench did not record the gate or the assist current, so this cause is read from the circuit,
 not from the run. Not fixed yet; a pull-down that also stops as the output returns to its level is
 the next step.
+
+Test load's tail current a quarter of its plan
+----------------------------------------------
+
+bist_load's reference amplifier took its tail from nb with a 1 um by 4 um device, sized for a bias
+diode of 2 um by 4 um, while ldo_bias's unit diode is 4 um by 2 um; the tail carried about an
+eighth of Iu instead of half. Its bench fed nb from a diode of the assumed size, so it did not
+show. The tail is now 2 um by 2 um (Iu/2) and the bench's diode is the real unit; the bist_load
+bench reads 22.6 mA at typ and 20.2 to 25.4 mA over the corners (W2).
+
+Discharge path's local gain collapses at slow_hot
+-------------------------------------------------
+
+The discharge_op bench, once it gated a row, read g_mb R_b of 0.85 at no load and 0.52 at 20 mA at
+slow_hot, against 10, while the other corners read 115 to 184 (W2). At 125 C and VIN = 1.65 V, gf
+sits 0.17 V under VIN, so Ib's PMOS source leaves saturation and stops being a high-impedance load.
+Not fixed yet: Mb or Ib must be resized so that gf stays at least a saturation voltage under VIN.

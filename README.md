@@ -35,9 +35,11 @@ From the whole run W2, `signoff run signoff/ldo.toml` on 24 December 2026 (start
 the circuit of this commit: every block as a schematic, no mismatch unless the row says so, five
 corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
 fast_hot ff 3.6 V at -40 and 125 C). The verdict was SIGNOFF OPEN: every failure below stands in
-`signoff/pending`.
+`signoff/pending`. The last whole run, W3 (`.ci/run` on a clean clone of commit 7ed3925, from
+07:00 to 08:14 UTC the same day), printed the same figure for every row, except that its fast_cold
+self-test finished within its time limit (count 45, pass 0); the table gives that too.
 
-| row | limit | W2: worst, where | status |
+| row | limit | W2 (and W3): worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 503 mV at fast_cold (374 at typ), both after the release while the assist pulls; 298 to 434 mV on the rising edges | open |
 | step_overshoot | 80 mV | 446 mV at slow_hot (380 at typ) | open |
@@ -52,7 +54,7 @@ fast_hot ff 3.6 V at -40 and 125 C). The verdict was SIGNOFF OPEN: every failure
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
 | selftest_typ | pass 1 | pass 0, count 51; output 246 mV under and 276 mV over under the test load | open |
-| selftest | pass 1 | pass 0 at typ, slow_hot, slow_cold, fast_hot (counts 51, 58, 64, 38); fast_cold did not finish in 60 min | open |
+| selftest | pass 1 | pass 0 at typ, slow_hot, slow_cold, fast_hot (counts 51, 58, 64, 38); fast_cold did not finish in 60 min in W2, and gave count 45, pass 0 in W3 | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 0.85 at slow_hot, no load (121 or more elsewhere) | open |
