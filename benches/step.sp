@@ -15,32 +15,25 @@ Iload load_node 0 pwl(0 0 5u 0 6u 20m 25u 20m 26u 0 38u 0 39u 20m)
 
 .control
 save vout i(vload) xdut.gate @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xdis.xmf.nsg13_hv_nmos[ids]
-+ @n.xdut.xgain.xmc3.nsg13_hv_pmos[ids] @n.xdut.xgain.xmu1.nsg13_hv_pmos[ids] @n.xdut.xgain.xmi2a.nsg13_hv_nmos[ids]
 run
 wrdata step.txt v(vout) i(vload)
 meas tran vout_10us_after_release find v(vout) at=36u
 
 * FIRST 20 NS OF THE RISING EDGE
-* Pass current 20 ns into the edge against the load's 0.4 mA then, and the peak currents that pull
-* the gate down over the first 200 ns: Mf's, and the net of the gain stage (I2 against Mc3 and the
-* six pull-ups, from one instance of each unit).
+* Pass current 20 ns into the edge against the load's 0.4 mA then, and Mf's peak current over the
+* first 200 ns.
 let pass = abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids])
 let mf = abs(@n.xdut.xdis.xmf.nsg13_hv_nmos[ids])
-let net_sink = 4*abs(@n.xdut.xgain.xmi2a.nsg13_hv_nmos[ids]) - abs(@n.xdut.xgain.xmc3.nsg13_hv_pmos[ids]) - 6*abs(@n.xdut.xgain.xmu1.nsg13_hv_pmos[ids])
 meas tran pass_before avg pass from=4u to=5u
 meas tran pass_20ns find pass at=5.02u
 meas tran mf_before avg mf from=4u to=5u
 meas tran mf_peak max mf from=5u to=5.2u
-meas tran sink_before avg net_sink from=4u to=5u
-meas tran sink_peak max net_sink from=5u to=5.2u
 meas tran gate_drop_20ns find v(xdut.gate) at=5.02u
 meas tran gate_before avg v(xdut.gate) from=4u to=5u
 let value = 1e6*(pass_20ns - pass_before)
 echo "pass_rise_20ns_ua = $&value"
 let value = 1e6*(mf_peak - mf_before)
 echo "mf_extra_peak_ua = $&value"
-let value = 1e6*(sink_peak - sink_before)
-echo "gain_stage_extra_sink_peak_ua = $&value"
 let value = 1000*(gate_before - gate_drop_20ns)
 echo "gate_drop_20ns_mv = $&value"
 

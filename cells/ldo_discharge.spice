@@ -1,18 +1,42 @@
-.subckt ldo_discharge vin vss nb pb vsense gate
+.subckt ldo_discharge vin vss nb pb vsense gate pr
 
 * SENSE CAPACITOR AND COMMON-GATE MF
-XCC1 vsense gb cap_cmim w=49u l=49u                                            $ 3.6 pF, the most that keeps 45 degrees at 20 mA
-XMF gate gf gb vss sg13_hv_nmos w=20u l=0.5u ad=8p as=8p pd=40.8u ps=40.8u      $ wide and short for a low input resistance
-XMIS1 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u      $ Is = 3 Iu, sets g_mf
+XCC1 vsense gb cap_cmim w=82u l=82u                                              $ 10 pF
+XMF gate ca gb vss sg13_hv_nmos w=60u l=1u ad=24p as=24p pd=120.8u ps=120.8u     $ Is at 0.5 uA/um
+XMIS1 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u        $ Is = 6 Iu
 XMIS2 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMIS3 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMIS4 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMIS5 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XMIS6 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
-* FOLLOWER INTO MB
-XMSF vss gb mbg mbg sg13_hv_pmos w=20u l=1u ad=8p as=8p pd=40.8u ps=40.8u       $ own well, no body effect
-XMSB mbg pb vin vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u    $ follower bias, Iu
+* DUMP
+* A second common-gate device on gb takes a load-dependent current to VIN and a matched sink takes
+* the same current out of gb, so Mf keeps Is. Cc1's current divides as the two devices' currents
+* do, so the gate's share falls and gb's conductance rises with the load.
+XMD vin cx gb vss sg13_hv_nmos w=180u l=1u ng=3 ad=72p as=72p pd=182.4u ps=182.4u   $ three Mf units
+XMK gb kx vss vss sg13_hv_nmos w=180u l=1u ng=3 ad=72p as=72p pd=182.4u ps=182.4u
+XMKD kx kx vss vss sg13_hv_nmos w=15u l=1u ad=6p as=6p pd=30.8u ps=30.8u
+
+* GATES OF MF AND THE DUMP
+* Diodes at Mf's density on one source, vbase: ca at Is/4, cx at the scheduled current.
+XMA ca ca vbase vss sg13_hv_nmos w=15u l=1u ad=6p as=6p pd=30.8u ps=30.8u
+XMAB ca pb vin vin sg13_hv_pmos w=12u l=2u ad=4.8p as=4.8p pd=24.8u ps=24.8u
+XMX cx cx vbase vss sg13_hv_nmos w=15u l=1u ad=6p as=6p pd=30.8u ps=30.8u
+
+* SCHEDULED CURRENT
+* 2.5 times the replica current into each of the two diodes, so the dump takes 30 times it, held to
+* 4 Iu a diode (240 uA of dump) by a limiter. The two branches are alike, so cx and kx move together.
+XMPX pl1 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
+XMLX cx pb pl1 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
+XMPK pl2 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
+XMLK kx pb pl2 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 
 * LOCAL FEEDBACK MB
-XMB gf mbg vss vss sg13_hv_nmos w=1u l=4u ad=0.4p as=0.4p pd=2.8u ps=2.8u       $ weak, so gb sits 0.25 to 0.5 V up
-XMIB gf pb vin vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u     $ Ib = Iu
-XC0 gf vss cap_cmim w=20u l=20u                                                $ about 0.6 pF, local loop's dominant pole
+* Mb holds vbase, the common source of both diodes, so a fall of gb lifts the gates of Mf and the
+* dump together.
+XMSF vss gb mbg mbg sg13_hv_pmos w=80u l=1u ng=2 ad=32p as=32p pd=81.6u ps=81.6u   $ own well, wide for a low V_SG
+XMSB mbg pb vin vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u      $ follower bias, Iu
+XMB vbase mbg vss vss sg13_hv_nmos w=2u l=1u ad=0.8p as=0.8p pd=4.8u ps=4.8u      $ sinks the diode currents with gb near 0.3 V
+XC0 vbase vss cap_cmim w=58u l=58u                                               $ 5 pF, damps the local loop against Cc1
 .ends ldo_discharge
