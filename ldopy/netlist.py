@@ -1,0 +1,279 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ldopy.loopmodel import LoopModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "top" / "ldo.spice"
+
+# NETLIST
+# The regulator is flattened from top/ldo.spice and its cells. Devices are found by what they
+# connect, not by instance name, so a renamed or added part keeps its place.
+
+KIT_DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "resistor", "rhigh": "resistor",
+               "rsil": "resistor", "cap_cmim": "capacitor"}
+REGULATOR = "ldo"
+REGULATOR_INSTANCE = "xdut"
+SUPPLIES = {"vin", "vss", "vref", "nb", "pb"}
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit device of the flattened regulator, nets named inside the ldo subcircuit."""
+    path: str       # instance path below ldo, e.g. xpass.xmp
+    kind: str
+    model: str
+    nets: tuple     # d g s b, or the two ends of a resistor or capacitor
+
+    @property
+    def d(self):
+        return self.nets[0]
+
+    @property
+    def g(self):
+        return self.nets[1]
+
+    @property
+    def s(self):
+        return self.nets[2]
+
+    @property
+    def b(self):
+        return self.nets[3]
+
+    def vector(self, quantity):
+        """ngspice name of one operating-point quantity of the kit's inner instance."""
+        path = ".".join([REGULATOR_INSTANCE] + self.path.split("."))
+        if self.kind in ("nmos", "pmos"):
+            return f"@n.{path}.n{self.model}[{quantity}]"
+        if self.kind == "resistor":
+            return f"@n.{path}.nr1[{quantity}]"
+        return f"@c.{path}.c1[{quantity}]"
+
+    def __str__(self):
+        return self.path
+
+
+def _statements(path, seen=None):
+    """Logical lines of a SPICE file and the files it includes, comments and continuations removed."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise LoopModelError(f"{path}: no such file")
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = re.split(r"\$|;", raw, maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    statements = []
+    for line in lines:
+        if line.lower().startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            statements += _statements(path.parent / name, seen)
+        else:
+            statements.append(line)
+    return statements
+
+
+def read_subcircuits(path=TOP):
+    """Subcircuits of a SPICE file and its includes, as name to (ports, instance lines)."""
+    subcircuits, current = {}, None
+    for line in _statements(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            subcircuits[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            subcircuits[current][1].append(words)
+    if not subcircuits:
+        raise LoopModelError(f"{path}: no subcircuit in the netlist")
+    return subcircuits
+
+
+def flatten(subcircuits, name=REGULATOR):
+    """Kit devices of one subcircuit, hierarchy expanded, nets named as seen from it."""
+    if name not in subcircuits:
+        raise LoopModelError(f"no subcircuit {name} in the netlist")
+    devices = []
+
+    def expand(cell, prefix, mapping):
+        ports, instances = subcircuits[cell]
+        for words in instances:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, nodes = nodes[-1], nodes[:-1]
+            nets = tuple(mapping.get(node, prefix + node) for node in nodes)
+            path = prefix + words[0]
+            if model in KIT_DEVICES:
+                kind = KIT_DEVICES[model]
+                devices.append(Device(path, kind, model, nets if kind in ("nmos", "pmos") else nets[:2]))
+            elif model in subcircuits:
+                inner_ports = subcircuits[model][0]
+                if len(inner_ports) != len(nets):
+                    raise LoopModelError(f"{path}: {len(nets)} nodes for {model}'s {len(inner_ports)} ports")
+                expand(model, path + ".", dict(zip(inner_ports, nets)))
+            else:
+                raise LoopModelError(f"{path}: unknown subcircuit or device {model}")
+
+    ports = subcircuits[name][0]
+    expand(name, "", {port: port for port in ports})
+    return devices
+
+
+# ROLES
+# Each entry names a part of the model and how it is found. The extraction stops with the
+# entry's description when the circuit no longer has it.
+
+@dataclass(frozen=True)
+class Steering:
+    """A pair that splits a path's current between the pass gate and a dump net."""
+    node: str               # the sources of both branches and the path device's drain
+    gate_branch: tuple
+    dump_branch: tuple
+
+
+@dataclass
+class Roles:
+    """Devices and nets of the regulator that the model's parameters are taken from."""
+    nets: dict = field(default_factory=dict)          # model node to net
+    devices: dict = field(default_factory=dict)       # role to list of devices
+    steering: dict = field(default_factory=dict)      # main or discharge path to its Steering, if steered
+
+
+def is_mos(device):
+    return device.kind in ("nmos", "pmos")
+
+
+def steering_pairs(devices, target="gate"):
+    """Steering pairs into target by the net whose current they split."""
+    # MOS of one kind with their sources on one internal net, some draining to target and the
+    # rest elsewhere, and a drain of the same kind feeding that net
+    groups = {}
+    for device in devices:
+        if is_mos(device) and device.s not in SUPPLIES and device.s != target:
+            groups.setdefault((device.kind, device.s), []).append(device)
+    pairs = {}
+    for (kind, node), group in groups.items():
+        gate_branch = tuple(device for device in group if device.d == target)
+        dump_branch = tuple(device for device in group if device.d not in (target, node))
+        fed = any(device.kind == kind and device.d == node and device.s != node for device in devices)
+        if gate_branch and dump_branch and fed:
+            pairs[node] = Steering(node, gate_branch, dump_branch)
+    return pairs
+
+
+def find_roles(devices):
+    """Nets and devices of every part of the model, found by connectivity."""
+    roles = Roles()
+    pairs = steering_pairs(devices)
+    steering_devices = {device for pair in pairs.values() for device in pair.gate_branch + pair.dump_branch}
+
+    def feeds_gate(device):
+        """True for a drain on the pass gate or on a pair of its own kind that steers into it."""
+        if device in steering_devices:
+            return False
+        return device.d == "gate" or (device.d in pairs and pairs[device.d].gate_branch[0].kind == device.kind)
+
+    def steer(path, drain):
+        if drain in pairs:
+            roles.steering[path] = pairs[drain]
+            roles.devices[f"{path}_pair"] = list(pairs[drain].gate_branch + pairs[drain].dump_branch)
+
+    def pick(role, description, test, many=False, optional=False):
+        found = [device for device in devices if test(device)]
+        if not found and not optional:
+            raise LoopModelError(f"no {description} in the regulator, so the loop model cannot be built")
+        if len(found) > 1 and not many:
+            raise LoopModelError(f"{len(found)} devices fit {description}: {', '.join(map(str, found))}")
+        roles.devices[role] = found
+        return found
+
+    def between(device, a, b):
+        return set(device.nets) == {a, b} or (a == b and device.nets == (a, a))
+
+    # PASS DEVICE AND OUTPUT
+    pick("pass", "PMOS pass device (gate on gate, drain on vout)",
+         lambda d: d.kind == "pmos" and d.g == "gate" and d.d == "vout")
+
+    # DISCHARGE PATH
+    mf = pick("mf", "Mf (NMOS, drain on the pass gate or on a pair steering into it, source off vss)",
+              lambda d: d.kind == "nmos" and feeds_gate(d) and d.s != "vss")[0]
+    steer("discharge", mf.d)
+    gb, gf = mf.s, mf.g
+    pick("cc1", f"Cc1 (capacitor from vsense to Mf's source {gb})",
+         lambda d: d.kind == "capacitor" and between(d, "vsense", gb), many=True)
+    pick("is", f"sink Is (drain on {gb}, source on vss)",
+         lambda d: is_mos(d) and d.d == gb and d.s == "vss", many=True)
+    follower = pick("follower", f"PMOS follower (gate on {gb})",
+                    lambda d: d.kind == "pmos" and d.g == gb and d.s not in SUPPLIES)[0]
+    mbg = follower.s
+    pick("follower_load", f"follower bias (drain on {mbg})",
+         lambda d: is_mos(d) and d.d == mbg and d is not follower, many=True)
+    pick("mb", f"Mb (NMOS, drain on Mf's gate {gf}, gate on the follower output {mbg})",
+         lambda d: d.kind == "nmos" and d.d == gf and d.g == mbg and d.s == "vss")
+    pick("ib", f"load Ib of Mb (PMOS, drain on {gf})",
+         lambda d: d.kind == "pmos" and d.d == gf and d.s == "vin", many=True)
+    pick("c0", f"C0 (capacitor from {gf} to vss)",
+         lambda d: d.kind == "capacitor" and between(d, gf, "vss"), many=True)
+
+    # CHARGE PATH
+    # Other capacitors on vsense (a rate detector, say) end on nets outside the model and count
+    # as sense-node capacitance.
+    def far_end(device):
+        return device.nets[1] if device.nets[0] == "vsense" else device.nets[0]
+
+    def reaches_ea(net):
+        return net == "ea" or any(d.kind == "resistor" and between(d, net, "ea") for d in devices)
+
+    cc2 = pick("cc2", "Cc2 (capacitor from vsense to ea, or to Rf and through it to ea)",
+               lambda d: d.kind == "capacitor" and "vsense" in d.nets and reaches_ea(far_end(d)), many=True)
+    rf_nets = {far_end(device) for device in cc2}
+    if len(rf_nets) != 1:
+        raise LoopModelError(f"Cc2 capacitors end on several nets: {', '.join(sorted(rf_nets))}")
+    rf = rf_nets.pop()
+    if rf != "ea":
+        pick("rf", f"Rf (resistor from {rf} to ea)", lambda d: d.kind == "resistor" and between(d, rf, "ea"),
+             many=True)
+    else:
+        roles.devices["rf"] = []
+
+    # GAIN STAGE
+    mc1 = pick("mc1", "Mc1 (NMOS, gate on ea)", lambda d: d.kind == "nmos" and d.g == "ea")[0]
+    pick("rc1", f"Mc1's degeneration (resistor from {mc1.s} to vss)",
+         lambda d: d.kind == "resistor" and between(d, mc1.s, "vss"), many=True, optional=mc1.s == "vss")
+    pick("mc2", f"Mc2 (PMOS diode on {mc1.d})",
+         lambda d: d.kind == "pmos" and d.d == mc1.d and d.g == mc1.d, many=True)
+    mc3 = pick("mc3", f"Mc3 (PMOS, gate on {mc1.d}, drain on the pass gate or on a pair steering into it)",
+               lambda d: d.kind == "pmos" and d.g == mc1.d and feeds_gate(d), many=True)
+    if len({device.d for device in mc3}) != 1:
+        raise LoopModelError(f"Mc3 devices end on several nets: {', '.join(sorted({d.d for d in mc3}))}")
+    steer("main", mc3[0].d)
+
+    # AMPLIFIER
+    inputs = pick("inputs", "amplifier input (NMOS, gate on vsense)",
+                  lambda d: d.kind == "nmos" and d.g == "vsense", many=True)
+    references = pick("references", "amplifier reference input (NMOS, gate on vref)",
+                      lambda d: d.kind == "nmos" and d.g == "vref", many=True)
+    tails = {device.s for device in inputs} | {device.s for device in references}
+    if len({device.s for device in inputs}) != 1 or len({device.s for device in references}) != 1:
+        raise LoopModelError("amplifier inputs do not share one source net a side")
+    pick("rt", "tail resistor between the input pair's sources",
+         lambda d: d.kind == "resistor" and set(d.nets) == tails, many=True, optional=len(tails) == 1)
+    mirror = pick("mirror", "mirror output (NMOS, drain on ea)", lambda d: d.kind == "nmos" and d.d == "ea")
+    pick("mirror_diode", f"mirror diode (NMOS, gate and drain on {mirror[0].g})",
+         lambda d: d.kind == "nmos" and d.d == mirror[0].g and d.g == mirror[0].g, many=True)
+    pick("cascode", "folded cascode (PMOS, drain on ea)", lambda d: d.kind == "pmos" and d.d == "ea", many=True)
+
+    roles.nets = {"ea": "ea", "rf": rf, "gate": "gate", "gb": gb, "gf": gf, "vout": "vout", "sense": "vsense",
+                  "mbg": mbg}
+    return roles
+
