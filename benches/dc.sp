@@ -21,7 +21,8 @@ Vhold hold 0 pwl(0 0 5u 1.2)
 
 .control
 save v(vout) v(vin) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm)
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody] @n.xdut.xassist.xma4.nsg13_hv_nmos[ids]
+save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
+save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
 tran 200n 133u 0 200n
 
@@ -48,7 +49,9 @@ meas tran vsg0 avg vsg from=40u to=45u
 meas tran vsg20 avg vsg from=130u to=133u
 meas tran pass0 avg @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] from=40u to=45u
 meas tran bleed0 avg @n.xdut.xpass.xrb.nr1[ibody] from=40u to=45u
-meas tran assist0 avg @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] from=40u to=45u
+let assist = abs(@n.xdut.xassist.xma4.nsg13_hv_nmos[ids]) + abs(@n.xdut.xassist.xma6.nsg13_hv_nmos[ids])
+meas tran assist0 avg assist from=40u to=45u
+meas tran assist20 avg assist from=130u to=133u
 meas tran leak avg @n.xleak.xmp.nsg13_hv_pmos[ids] from=40u to=45u
 meas tran leakbleed avg @n.xleak.xrb.nr1[ibody] from=40u to=45u
 
@@ -78,8 +81,10 @@ let value = 1e6 * abs(pass0)
 echo "pass_noload_ua = $&value"
 let value = 1e6 * abs(bleed0)
 echo "bleed_noload_ua = $&value"
-let value = 1e6 * abs(assist0)
+let value = 1e6 * assist0
 echo "assist_noload_ua = $&value"
+let value = 1e6 * assist20
+echo "assist_full_ua = $&value"
 let value = 1e6 * abs(leak)
 echo "pass_off_leak_ua = $&value"
 let value = abs(leak) / abs(leakbleed)

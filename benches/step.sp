@@ -16,6 +16,7 @@ Iload load_node 0 pwl(0 0 5u 0 6u 20m 25u 20m 26u 0 38u 0 39u 20m)
 .control
 save vout i(vload) xdut.gate @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xdis.xmf.nsg13_hv_nmos[ids]
 + @n.xdut.xgain.xmc3.nsg13_hv_pmos[ids] @n.xdut.xgain.xmu1.nsg13_hv_pmos[ids] @n.xdut.xgain.xmi2a.nsg13_hv_nmos[ids]
+save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 run
 wrdata step.txt v(vout) i(vload)
 meas tran vout_10us_after_release find v(vout) at=36u
@@ -51,8 +52,20 @@ meas tran vpre_up avg v(vout) from=4u to=5u
 meas tran vpre_dn avg v(vout) from=24u to=25u
 meas tran vmin_up min v(vout) from=5u to=25u
 meas tran vmax_dn max v(vout) from=25u to=45u
+meas tran vmin_release min v(vout) from=26u to=38u
 let deck_undershoot_mv = 1000*(vpre_up - vmin_up)
 let deck_overshoot_mv = 1000*(vmax_dn - vpre_dn)
+let deck_release_undershoot_mv = 1000*(vpre_dn - vmin_release)
 echo "deck_undershoot_mv = $&deck_undershoot_mv"
 echo "deck_overshoot_mv = $&deck_overshoot_mv"
+echo "deck_release_undershoot_mv = $&deck_release_undershoot_mv"
+
+* ASSIST AFTER THE RELEASE
+let assist = abs(@n.xdut.xassist.xma4.nsg13_hv_nmos[ids]) + abs(@n.xdut.xassist.xma6.nsg13_hv_nmos[ids])
+meas tran assist_peak max assist from=25u to=38u
+meas tran assist_end avg assist from=37u to=38u
+let value = 1e6 * assist_peak
+echo "assist_peak_ua = $&value"
+let value = 1e6 * assist_end
+echo "assist_before_rise_ua = $&value"
 .endc

@@ -59,10 +59,12 @@ Findings on the plan
      - Only the bleed pulls VOUT down, at 0.07 mV/us, so an overshoot takes hundreds of us to
        return.
      - blocks step_recovery
-     - ldo_assist, a pull-down of about 1 mA behind a 200-unit mirror that conducts only while a
-       1/13 replica of the pass device says the pass device is off.
-     - ``step`` bench, VOUT 10 us after the release and the recovery figure
-     - W2: VOUT 10 us after the release is 1.1895 V at typ, 1.1848 V at slow_cold, 1.2375 V at slow_hot, 1.1964 V at fast_cold and 1.1791 V at fast_hot. After the release the output overshoots 330 to 446 mV and then, while the assist pulls, falls 374 mV below its level before the release at typ, 500 and 503 mV at slow_cold and fast_cold and 109 mV at fast_hot (none at slow_hot): those dips are the worst undershoots of the step rows. The second rise, 12 us after the release, undershoots 298 to 429 mV, within 5 mV of the first. Recovery is 10.2 us at typ and 8.3 us at fast_cold, and the other corners do not come back within 12 mV before the record ends; step_recovery is a stretch row and stays open.
+     - ldo_assist, a pull-down behind a 200-unit mirror that bounds it at 1 mA. The first cut
+       conducted while a 1/13 replica of the pass device said the pass device was off. It now
+       takes the amplifier's second output, which is zero at the loop's own level, and pulls in
+       proportion to the excess beyond a threshold of Iu/16.
+     - ``step`` bench, VOUT 10 us after the release and the recovery figure; ``assist`` bench
+     - W2: VOUT 10 us after the release is 1.1895 V at typ, 1.1848 V at slow_cold, 1.2375 V at slow_hot, 1.1964 V at fast_cold and 1.1791 V at fast_hot. After the release the output overshoots 330 to 446 mV and then, while the assist pulls, falls 374 mV below its level before the release at typ, 500 and 503 mV at slow_cold and fast_cold and 109 mV at fast_hot (none at slow_hot): those dips are the worst undershoots of the step rows. The second rise, 12 us after the release, undershoots 298 to 429 mV, within 5 mV of the first. Recovery is 10.2 us at typ and 8.3 us at fast_cold, and the other corners do not come back within 12 mV before the record ends; step_recovery is a stretch row and stays open. With the assist referred to the amplifier (step bench at typ, 24 December 2026, 15:55 UTC) the assist peaks at 478 uA and lets go about 5 mV above the level, the output falls 104 mV below its level after the release (from the bleed, with the pass device still off), and recovery is 6.3 us. The other corners have not been run yet.
    * - DR7
      - The paper's pole and zero expressions drop C_GS and C_L, and no Cc1 holds 45 degrees at both
        0 and 20 mA.
@@ -135,13 +137,15 @@ Second review of the plan
    * - R3
      - The assist was said to be unneeded because the bleed discharges 100 pF at 100 mV/us, and to
        pull the output far too low after a 20 to 0 mA step.
-     - open
-     - The arithmetic is wrong: 10 uA into 100 pF is 0.1 mV/us, so the bleed alone needs about
-       800 us for 80 mV, and the assist's 1 mA gives 10 mV/us, not 10 mV/ns. The hazard is real:
-       in W2 the output falls 109 to 503 mV below its level before the release while the assist
-       pulls (DR6). The assist stays, since without it the 330 to 446 mV overshoot would take
-       milliseconds to return; it needs to let go as the output comes back, which is not built.
-     - ``step`` bench, deviation in both directions after each edge; open items
+     - fixed at typ
+     - The review's arithmetic is right: 10 uA into 100 pF is 100 mV/us, and the assist's 1 mA
+       gives 10 mV/ns. A copy of the step bench's deck at typ that saved the pass and assist currents
+       shows both (24 December 2026): once the assist lets go, with the pass device still off, the
+       output falls about 95 mV in 1 us on the bleed alone. The hazard was real
+       too: in W2 the output fell 109 to 503 mV below its level while the assist pulled (DR6). The
+       assist now lets go as the output comes back, and it shortens the return from the overshoot
+       that the bleed alone would take a few us for. The other corners have not been run yet.
+     - ``step`` bench, deviation in both directions after each edge; ``assist`` bench; open items
    * - R4
      - A dead test load, latch clock or latch output gives count 0 and a pass.
      - open
@@ -173,8 +177,16 @@ Departures from the architecture
      - 3.6 pF, the most that kept 45 degrees at 20 mA in the loop bench; the step rows stay open.
    * - ldo_ea
      - folded pair at 2 x 10 uA
-     - the same, with 240 kOhm between the split tails to lower its transconductance for the loop,
-       at the cost of offset (dc_output_mismatch open).
+     - One tail of 2 Iu without degeneration, folding sources of 2.5 Iu a side so that a fold never
+       empties, and cascoded mirror outputs from their own bias (about 35 uA from VIN in all). A
+       third of the reference side's fold reaches ea and two thirds form the second output
+       (excess) for ldo_assist, so the amplifier's transconductance is gm/3 of its pair.
+   * - ldo_assist
+     - a pull-down bounded near 1 mA, referred to the loop's own amplifier with a 6 to 8 mV threshold
+     - The threshold is Iu/16 of excess current, 7.1 mV at typ, 6.4 and 5.7 mV at slow_cold and
+       fast_cold and 10.5 and 9.4 mV at slow_hot and fast_hot, because the pair's gm/ID falls with
+       temperature. The pull-down is proportional above it, 260 to 480 uA at 200 mV above the level
+       (``assist`` bench, 24 December 2026, 15:46 UTC).
    * - bist_divider
      - about 2 kOhm Thevenin resistance, about 112 uA
      - 120 kOhm of identical units, about 10 uA, with MIM capacitors across its sections in the

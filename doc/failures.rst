@@ -96,7 +96,11 @@ Tail degeneration costs offset
 The 240 kOhm between the amplifier's split tails lowers its transconductance for the loop, and in
 doing so raises the input-referred offset of the folded mirror and cascodes: the dc bench with
 mismatch read 6.9 % (3 sigma) at typ and 20 % at slow_hot. Removing the degeneration dropped the
-no-load margin to 3.6 degrees in the loop bench, so it stays, and dc_output_mismatch stays open.
+no-load margin to 3.6 degrees in the loop bench, so it stayed in the first cut.
+
+It is now removed, and the two tail devices form one tail of 2 Iu, because the scheduled fast paths
+are to set the loop's speed. With 30 samples at slow_cold the dc bench reads -0.60 to +0.44 %
+(3 sigma, 24 December 2026, 15:49 UTC). The other corners have not been run with mismatch yet.
 
 Load step: three attempts that did not reach the limit
 ------------------------------------------------------
@@ -160,8 +164,12 @@ release the output overshoots 330 to 446 mV and then falls 374 mV below its leve
 release at typ and about 500 mV at slow_cold and fast_cold. The assist senses the pass gate, not
 the output, so it stays on for as long as the gate sits near VIN, even once the output is low; the
 step bench did not record the gate or the assist current, so this cause is read from the circuit,
-not from the run. Not fixed yet; a pull-down that also stops as the output returns to its level is
-the next step.
+not from the run. The assist is now referred to the amplifier's own level (the entries below). In
+the step bench at typ (24 December 2026, 15:55 UTC) it peaks at 478 uA during the overshoot and
+lets go about 5 mV above the level; the output then still falls 104 mV below its level before the
+release, but the assist is off by then (a copy of the deck that saved the assist and pass
+currents). That dip comes from the 10 uA bleed, which moves 100 pF at
+0.1 mV/ns while the loop takes about 1.5 us to bring the pass gate down from VIN.
 
 Test load's tail current a quarter of its plan
 ----------------------------------------------
@@ -179,3 +187,53 @@ The discharge_op bench, once it gated a row, read g_mb R_b of 0.85 at no load an
 slow_hot, against 10, while the other corners read 115 to 184 (W2). At 125 C and VIN = 1.65 V, gf
 sits 0.17 V under VIN, so Ib's PMOS source leaves saturation and stops being a high-impedance load.
 Not fixed yet: Mb or Ib must be resized so that gf stays at least a saturation voltage under VIN.
+
+Loop margin without the tail resistor
+-------------------------------------
+
+The loop bench at typ read 46.7, 85.1, 57.9, 47.0 and 45.7 degrees at 0, 0.1, 1, 5 and 20 mA with
+the tail resistor (24 December 2026, 14:55 UTC) and 7.2, -79.5, 56.2, 46.2 and 45.3 degrees once
+it was removed (15:01 UTC). With the amplifier's second output and the cascoded mirror in place
+the figures are 3.7, -105.4, 53.8, 46.0 and 45.9 degrees (15:40 UTC). At 0.1 mA the phase crosses
+-180 degrees near 12 kHz, well below the crossover. At no load the output limit-cycles with about
+20 mV peak to peak in the dc bench at typ (15:49 UTC), and at slow_cold 21 of 30 mismatch samples
+do the same (15:49 UTC). The assist clips the tops of that ripple, which is why the dc bench reads
+up to 1.3 uA of assist current at no load and 2.4 uA at 20 mA (sample 9, which also oscillates at
+20 mA), against under 1 fA in every quiet sample. This is not fixed here. The scheduled fast paths
+must restore the margin, and the loop model's test at typ and no load
+(``test_extraction_at_typ_no_load``, 30 to 70 degrees) fails until they do, since the model now
+gives -32.5 degrees.
+
+An assist that switched overran by a volt
+-----------------------------------------
+
+The first assist referred to the amplifier was a comparator. Its node tripped a PMOS driver, which
+switched the 1 mA pull-down fully on. One milliampere moves 100 pF at 10 mV/ns, so the 100 ns that
+the comparator took to turn off pulled the output from 1.58 V to 0.45 V. This was seen in an
+open-loop deck at typ with the pass device held off and the output released from 1.58 V. The
+pull-down is now proportional. Only the excess current beyond the threshold passes a current gain
+of 16, and a second stage above about 60 mV adds a gain of 8, so the current has almost died away
+when the output reaches the threshold. The mirror units are 3u/3u rather than 4u/4u, which
+shortens the mirror's lag at some cost in matching. In the same deck the output ends 4.6 mV below the level at
+typ and 10.9 mV below at fast_hot, most of it from the bleed during the last 40 ns.
+
+The mirror diode collapsed in a large overshoot
+-----------------------------------------------
+
+With 2 Iu in the tail and 2 Iu in each side's folding sources, a large overshoot took the whole
+tail to the sense side, the sense-side fold fell to zero and the mirror diode dropped to 0.36 V.
+The second output's replica sink hangs on that diode, so the assist stayed on until the diode had
+recharged, about 100 ns after the output was back (open-loop deck at typ). The folding sources now
+carry 2.5 Iu a side, so each fold keeps at least Iu/2.
+
+The second output took an offset from its drain level
+-----------------------------------------------------
+
+The second output sits at the assist's diode, 0.45 to 0.65 V, while ea sits near the mirror diode
+at about 1.1 V. The mirror outputs then ran at different V_DS, and at the amplifier's balance the
+second output already carried 48 nA at typ and 211 nA at fast_hot, against a trip point near
+0.35 and 0.5 uA (open-loop sweep of vsense with ea held at the mirror diode). The mirror outputs
+are now cascoded from a bias at the cascodes' own density. In the same sweep that halves the error
+at typ and the cold corners (29 nA at typ), but not at slow_hot and fast_hot (120 and 261 nA),
+where the cascodes have too little headroom under the diode. There it still lowers the trip point
+by a few mV.

@@ -456,9 +456,18 @@ def find_roles(devices):
     pick("rt", "tail resistor between the input pair's sources",
          lambda d: d.kind == "resistor" and set(d.nets) == tails, many=True, optional=len(tails) == 1)
     mirror = pick("mirror", "mirror output (NMOS, drain on ea)", lambda d: d.kind == "nmos" and d.d == "ea")
+    # A cascoded output hands its current through, so the mirror is the device under the cascode.
+    if mirror[0].s != "vss" and any(d.kind == "nmos" and d.d == mirror[0].s for d in devices):
+        roles.devices["mirror_cascode"] = mirror
+        mirror = pick("mirror", f"mirror output under the cascode (NMOS, drain on {mirror[0].s})",
+                      lambda d: d.kind == "nmos" and d.d == roles.devices["mirror_cascode"][0].s)
     pick("mirror_diode", f"mirror diode (NMOS, gate and drain on {mirror[0].g})",
          lambda d: d.kind == "nmos" and d.d == mirror[0].g and d.g == mirror[0].g, many=True)
-    pick("cascode", "folded cascode (PMOS, drain on ea)", lambda d: d.kind == "pmos" and d.d == "ea", many=True)
+    cascodes = pick("cascode", "folded cascode (PMOS, drain on ea)", lambda d: d.kind == "pmos" and d.d == "ea",
+                    many=True)
+    # The reference side's fold may also feed other outputs, which take their share of its signal.
+    pick("fold_cascodes", f"cascodes on the fold node {cascodes[0].s}",
+         lambda d: d.kind == "pmos" and d.s == cascodes[0].s and d.g == cascodes[0].g, many=True)
 
     roles.nets = {"ea": "ea", "rf": rf, "gate": "gate", "gb": gb, "gf": gf, "vout": "vout", "sense": "vsense",
                   "mbg": mbg}
@@ -813,15 +822,17 @@ def lump(point, devices, roles, load_capacitance=LOAD_CAPACITANCE):
         return conductance
 
     # AMPLIFIER
-    # A split tail with R_T between the two sources gives g_m = g_m,in / (1 + g_s,in R_T / 2), and
-    # the fold and the mirror each pass half of it to ea.
+    # A split tail with R_T between the two sources gives g_m = g_m,in / (1 + g_s,in R_T / 2). Half
+    # of it reaches ea through the reference side's fold, less the share of that fold's other
+    # cascodes, and half through the mirror.
     g_in = total("inputs", "gm")
     g_source = sum(_source_conductance(point, device) for device in role["inputs"])
     r_tail = parallel("rt")
     mirror_gain = (effective_transconductance(point, devices, single("mirror"))
                    / sum(effective_transconductance(point, devices, device) + _quantity(point, device, "gds")
                          for device in role["mirror_diode"]))
-    g_m1 = g_in / (1 + g_source * r_tail / 2) * (1 + mirror_gain) / 2
+    fold_share = total("cascode", "gm") / total("fold_cascodes", "gm")
+    g_m1 = g_in / (1 + g_source * r_tail / 2) * (fold_share + mirror_gain) / 2
 
     # GAIN STAGE
     mc1 = single("mc1")

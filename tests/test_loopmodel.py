@@ -228,6 +228,25 @@ def test_the_project_regulator_has_every_role():
     assert [str(device) for device in roles.devices["cc1"]] == ["xdis.xcc1"]
 
 
+def test_split_fold_and_cascoded_mirror():
+    devices = flatten(read_subcircuits(CASES / "loop_split_fold.spice"))
+    roles = find_roles(devices)
+    found = {role: [str(device) for device in devices] for role, devices in roles.devices.items()}
+    assert found["mirror"] == ["xea.xmmo"] and found["mirror_cascode"] == ["xea.xnmo"]
+    assert found["mirror_diode"] == ["xea.xmmd"] and found["cascode"] == ["xea.xmcr"]
+    assert found["fold_cascodes"] == ["xea.xmcr", "xea.xmce"] and found["rt"] == []
+
+    # A third of the fold reaches ea, and the mirror passes its share of the other half.
+    point = operating_point(devices, {"xea.xmi1": dict(gm=6e-5), "xea.xmcr": dict(gm=1e-5),
+                                      "xea.xmce": dict(gm=2e-5), "xea.xmmo": dict(gm=2e-5, gds=1e-8),
+                                      "xea.xmmd": dict(gm=6e-5, gds=1e-7)})
+    p, _, _ = lump(point, devices, roles)
+    mirror = 2e-5 / (6e-5 + 1e-7)
+    assert p.g_m1 == near(6e-5 * (1 / 3 + mirror) / 2, rel=1e-9)
+    unsplit = 6e-5 * (1 + mirror) / 2
+    assert p.g_m1 < unsplit / 2
+
+
 def test_cc1_to_ground_is_refused():
     with pytest.raises(LoopModelError, match="no Cc1"):
         find_roles(flatten(read_subcircuits(CASES / "loop_no_cc1.spice")))

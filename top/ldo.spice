@@ -7,9 +7,9 @@
 
 .subckt ldo vin vss vref vout vsense nb
 Xbias vin vss nb pb ldo_bias
-Xea vin vss nb pb vref vsense ea ldo_ea
+Xea vin vss nb pb vref vsense ea excess ldo_ea
 Xgain vin vss nb pb ea vsense gate ldo_gain
 Xdis vin vss nb pb vsense gate ldo_discharge
 Xpass vin vss gate vout ldo_pass
-Xassist vin vss nb gate vout ldo_assist
+Xassist vin vss nb pb excess vout ldo_assist
 .ends ldo
