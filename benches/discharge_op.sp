@@ -14,68 +14,69 @@ Cl vout 0 100p
 Iload vout 0 pwl(0 0 45u 0 50u 20m)
 
 .control
-save v(vin) v(xdut.gate) v(xdut.xdis.gb) v(xdut.xdis.gf) v(xdut.xdis.mbg)
+save v(vin) v(xdut.gate) v(xdut.xdis.gb) v(xdut.xdis.vbase) v(xdut.xdis.ca) v(xdut.xdis.mbg)
 save @n.xdut.xdis.xmb.nsg13_hv_nmos[vds] @n.xdut.xdis.xmb.nsg13_hv_nmos[vdss]
 save @n.xdut.xdis.xmb.nsg13_hv_nmos[gm] @n.xdut.xdis.xmb.nsg13_hv_nmos[gds]
-save @n.xdut.xdis.xmib.nsg13_hv_pmos[vds] @n.xdut.xdis.xmib.nsg13_hv_pmos[vdss]
-save @n.xdut.xdis.xmib.nsg13_hv_pmos[gds]
+save @n.xdut.xdis.xmxs.nsg13_hv_nmos[gds] @n.xdut.xdis.xmab.nsg13_hv_pmos[gds] @n.xdut.xdis.xmlx.nsg13_hv_pmos[gds]
+save @n.xdut.xdis.xmis1.nsg13_hv_nmos[vds] @n.xdut.xdis.xmis1.nsg13_hv_nmos[vdss]
 save @n.xdut.xdis.xmf.nsg13_hv_nmos[vds] @n.xdut.xdis.xmf.nsg13_hv_nmos[vdss]
-save @n.xdut.xdis.xmf.nsg13_hv_nmos[ids]
+save @n.xdut.xdis.xmf.nsg13_hv_nmos[ids] @n.xdut.xdis.xmd.nsg13_hv_nmos[ids]
 tran 200n 80u 0 200n
 
 * DERIVED QUANTITIES
-* PSP reports the PMOS vds and vdss as positive magnitudes, like the NMOS ones.
-* Its gmb is the body transconductance, so g_mb below is Mb's gm.
+* PSP reports vds and vdss as positive magnitudes for either type. Mb's load is vbase, the common
+* source of the two diodes, whose conductance is the sum of the output conductances on it.
 let mb_margin = @n.xdut.xdis.xmb.nsg13_hv_nmos[vds] - @n.xdut.xdis.xmb.nsg13_hv_nmos[vdss]
-let mib_margin = @n.xdut.xdis.xmib.nsg13_hv_pmos[vds] - @n.xdut.xdis.xmib.nsg13_hv_pmos[vdss]
+let is_margin = @n.xdut.xdis.xmis1.nsg13_hv_nmos[vds] - @n.xdut.xdis.xmis1.nsg13_hv_nmos[vdss]
 let mf_margin = @n.xdut.xdis.xmf.nsg13_hv_nmos[vds] - @n.xdut.xdis.xmf.nsg13_hv_nmos[vdss]
-let loop_gain = @n.xdut.xdis.xmb.nsg13_hv_nmos[gm] / (@n.xdut.xdis.xmb.nsg13_hv_nmos[gds] + @n.xdut.xdis.xmib.nsg13_hv_pmos[gds])
-let headroom = v(vin) - v(xdut.xdis.gf)
+let load_g = @n.xdut.xdis.xmb.nsg13_hv_nmos[gds] + @n.xdut.xdis.xmxs.nsg13_hv_nmos[gds] + @n.xdut.xdis.xmab.nsg13_hv_pmos[gds] + @n.xdut.xdis.xmlx.nsg13_hv_pmos[gds]
+let loop_gain = @n.xdut.xdis.xmb.nsg13_hv_nmos[gm] / load_g
+let share = abs(@n.xdut.xdis.xmf.nsg13_hv_nmos[ids]) / (abs(@n.xdut.xdis.xmf.nsg13_hv_nmos[ids]) + abs(@n.xdut.xdis.xmd.nsg13_hv_nmos[ids]) + 1e-15)
 
 * NO LOAD
 meas tran mb_margin_noload avg mb_margin from=40u to=45u
-meas tran mib_margin_noload avg mib_margin from=40u to=45u
+meas tran is_margin_noload avg is_margin from=40u to=45u
 meas tran mf_margin_noload avg mf_margin from=40u to=45u
 meas tran loop_gain_noload avg loop_gain from=40u to=45u
-meas tran headroom_noload avg headroom from=40u to=45u
+meas tran share_noload avg share from=40u to=45u
 meas tran gb_noload avg v(xdut.xdis.gb) from=40u to=45u
-meas tran gf_noload avg v(xdut.xdis.gf) from=40u to=45u
-meas tran mbg_noload avg v(xdut.xdis.mbg) from=40u to=45u
+meas tran vbase_noload avg v(xdut.xdis.vbase) from=40u to=45u
 meas tran gate_noload avg v(xdut.gate) from=40u to=45u
 meas tran mf_noload avg @n.xdut.xdis.xmf.nsg13_hv_nmos[ids] from=40u to=45u
+meas tran md_noload avg @n.xdut.xdis.xmd.nsg13_hv_nmos[ids] from=40u to=45u
 
 * FULL LOAD
 meas tran mb_margin_full avg mb_margin from=75u to=80u
-meas tran mib_margin_full avg mib_margin from=75u to=80u
+meas tran is_margin_full avg is_margin from=75u to=80u
 meas tran mf_margin_full avg mf_margin from=75u to=80u
 meas tran loop_gain_full avg loop_gain from=75u to=80u
-meas tran headroom_full avg headroom from=75u to=80u
+meas tran share_full avg share from=75u to=80u
 meas tran gb_full avg v(xdut.xdis.gb) from=75u to=80u
-meas tran gf_full avg v(xdut.xdis.gf) from=75u to=80u
-meas tran mbg_full avg v(xdut.xdis.mbg) from=75u to=80u
+meas tran vbase_full avg v(xdut.xdis.vbase) from=75u to=80u
 meas tran gate_full avg v(xdut.gate) from=75u to=80u
 meas tran mf_full avg @n.xdut.xdis.xmf.nsg13_hv_nmos[ids] from=75u to=80u
+meas tran md_full avg @n.xdut.xdis.xmd.nsg13_hv_nmos[ids] from=75u to=80u
 
 foreach load noload full
   let value = mb_margin_{$load}
   echo "mb_vds_minus_vdsat_v_$load = $&value"
-  let value = mib_margin_{$load}
-  echo "mib_vds_minus_vdsat_v_$load = $&value"
+  let value = is_margin_{$load}
+  echo "is_vds_minus_vdsat_v_$load = $&value"
   let value = mf_margin_{$load}
   echo "mf_vds_minus_vdsat_v_$load = $&value"
   let value = loop_gain_{$load}
   echo "gmb_rb_$load = $&value"
+  let value = share_{$load}
+  echo "gate_share_$load = $&value"
   let value = gb_{$load}
   echo "gb_v_$load = $&value"
-  let value = gf_{$load}
-  echo "gf_v_$load = $&value"
-  let value = headroom_{$load}
-  echo "vin_minus_gf_v_$load = $&value"
-  let value = mbg_{$load}
-  echo "mbg_v_$load = $&value"
+  let value = vbase_{$load}
+  echo "vbase_v_$load = $&value"
   let value = gate_{$load}
   echo "gate_v_$load = $&value"
   let value = 1e6 * mf_{$load}
   echo "mf_ua_$load = $&value"
+  let value = 1e6 * md_{$load}
+  echo "dump_ua_$load = $&value"
 end
 .endc
