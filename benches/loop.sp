@@ -16,7 +16,6 @@ Ix 0 vout dc 0 ac 0
 * 10 us ends before the outer loop has settled (about 20 us), so the fallback runs 60 us.
 optran 1 1 1 100n 60u 0
 save vout vsense i(vx)
-let index = 0
 foreach load 0 100u 1m 5m 20m
   alter iload dc = $load
   alter @vx[acmag] = 1
@@ -26,7 +25,7 @@ foreach load 0 100u 1m 5m 20m
   let vb = v(vsense)
   let ia = -i(vx)
   let ib = -i(vx)
-  wrdata loop_v{$&index}.txt va vb ia ib
+  wrdata loop_v_{$load}a.txt va vb ia ib
   alter @vx[acmag] = 0
   alter @ix[acmag] = 1
   ac dec 20 10 1g
@@ -34,7 +33,6 @@ foreach load 0 100u 1m 5m 20m
   let vb = v(vsense)
   let ia = -i(vx) - 1
   let ib = -i(vx)
-  wrdata loop_i{$&index}.txt va vb ia ib
-  let index = index + 1
+  wrdata loop_i_{$load}a.txt va vb ia ib
 end
 .endc

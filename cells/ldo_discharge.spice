@@ -1,4 +1,4 @@
-.subckt ldo_discharge vin vss nb pb vsense vref gate pr
+.subckt ldo_discharge vin vss nb pb vsense gate pr
 
 * SENSE CAPACITOR AND COMMON-GATE MF
 XCC1 vsense gb cap_cmim w=82u l=82u                                              $ 10 pF
@@ -13,8 +13,7 @@ XMIS5 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 * A second common-gate device on gb takes a load-dependent current to VIN and a matched sink takes
 * the same current out of gb, so Mf keeps Is. Cc1's current divides as the two devices' currents
 * do, so the gate's share falls and gb's conductance rises with the load.
-XMD mdd cx gb vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u   $ three Mf units
-XMDC vin vref mdd vss sg13_hv_nmos w=144u l=0.45u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u $ keeps the dump's V_DS near its sink's, so the two stay matched at 3.6 V   $ three Mf units
+XMD vin cx gb vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u   $ three Mf units
 XMK gb kx vss vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u
 XMKD kx kx vss vss sg13_hv_nmos w=6u l=1u ad=2.4p as=2.4p pd=12.8u ps=12.8u
 
@@ -40,12 +39,12 @@ XMPFO gate fp vin vin sg13_hv_pmos w=32u l=1u ng=2 ad=12.8p as=12.8p pd=34.4u ps
 
 * SCHEDULED CURRENT
 * 2.5 times the replica current into each of the two diodes, so the dump takes 60 times it, held to
-* 3 Iu a diode (about 400 uA of dump) by a limiter. The two branches are alike, so cx and kx move
+* 2 Iu a diode (about 260 uA of dump) by a limiter. The two branches are alike, so cx and kx move
 * together.
 XMPX pl1 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
-XMLX cx pb pl1 vin sg13_hv_pmos w=24u l=2u ad=9.6p as=9.6p pd=48.8u ps=48.8u
+XMLX cx pb pl1 vin sg13_hv_pmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
 XMPK pl2 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
-XMLK kx pb pl2 vin sg13_hv_pmos w=24u l=2u ad=9.6p as=9.6p pd=48.8u ps=48.8u
+XMLK kx pb pl2 vin sg13_hv_pmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
 
 * LOCAL FEEDBACK MB
 * Mb holds vbase, the common source of both diodes, so a fall of gb lifts the gates of Mf and the

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -55,12 +56,14 @@ def step(folder):
 
 
 def loop(folder):
-    """Worst phase margin in degrees and gain margin in dB over every pair of probe runs."""
+    """Worst phase margin in degrees and gain margin in dB over every pair of probe runs, and the
+    phase margin of each run whose files carry a suffix (loop_v<suffix>.txt), by that suffix."""
     voltage_files = sorted(folder.glob(LOOP_VOLTAGE_FILES))
     if not voltage_files:
         raise WaveformError(f"{folder}: no {LOOP_VOLTAGE_FILES}")
-    phase_margins, gain_margins = [], []
+    phase_margins, gain_margins, each = [], [], {}
     for voltage_file in voltage_files:
+        suffix = voltage_file.stem[len("loop_v"):]
         current_file = voltage_file.with_name(LOOP_CURRENT_PREFIX + voltage_file.name[len("loop_v"):])
         voltage_run = read_wrdata(voltage_file, LOOP_VECTORS, is_complex=True)
         current_run = read_wrdata(current_file, LOOP_VECTORS, is_complex=True)
@@ -71,8 +74,13 @@ def loop(folder):
         found = margins(voltage_run.scale, T)
         phase_margins.append(found.phase_margin_deg)
         gain_margins.append(found.gain_margin_db)
-    return {"phase_margin_deg": worst(phase_margins, larger_is_worse=False),
-            "gain_margin_db": worst(gain_margins, larger_is_worse=False)}
+        label = re.sub(r"[^0-9A-Za-z]+", "_", suffix).strip("_")
+        if label:
+            each[f"phase_margin_deg_{label}"] = found.phase_margin_deg
+    figures = {"phase_margin_deg": worst(phase_margins, larger_is_worse=False),
+               "gain_margin_db": worst(gain_margins, larger_is_worse=False)}
+    figures.update(each)
+    return figures
 
 
 def dropout_figure(folder):

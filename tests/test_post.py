@@ -120,6 +120,8 @@ def test_loop_worst_of_several_loads(tmp_path, loads):
     assert code == 0
     assert abs(expected[0] - expected[1]) > 10
     assert figures["phase_margin_deg"] == pytest.approx(min(expected), abs=0.5)
+    assert figures["phase_margin_deg_0ma"] == pytest.approx(expected[0], abs=0.5)
+    assert figures["phase_margin_deg_20ma"] == pytest.approx(expected[1], abs=0.5)
 
 
 def test_loop_from_ngspice(tmp_path):
