@@ -15,7 +15,7 @@ Iload vout 0 pwl(0 0 10u 0 15u 20m)
 
 .control
 save v(vin) v(vout) v(xdut.gate)
-tran 430n 430u 0 430n
+tran 50n 430u 0 50n
 wrdata dropout.txt v(vin) v(vout)
 
 * OUTPUT BEFORE THE SWEEP

@@ -14,7 +14,7 @@ Cl vout 0 100p
 .control
 save i(vsup) v(vout) @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
-tran 200n 60u 0 200n
+tran 50n 60u 0 50n
 
 * SUPPLY CURRENT AFTER SETTLING
 meas tran supply_early avg i(vsup) from=40u to=50u

@@ -29,7 +29,7 @@ Xladder vrefl 0 lo hi bist_ladder
 save v(vout) @n.xdut.xbias.xrs.nr1[ibody] v(lo) v(hi)
 
 * FAST RAMP
-tran 200n 1.5m 0 400n
+tran 50n 1.5m 0 50n
 meas tran settled avg v(vout) from=390u to=400u
 meas tran branch avg @n.xdut.xbias.xrs.nr1[ibody] from=390u to=400u
 meas tran lo_end find v(lo) at=1.5m
