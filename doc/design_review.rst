@@ -154,6 +154,116 @@ Second review of the plan
        check that the VIN current rises by about 20 mA while load_en is high.
      - open items
 
+Review of the first whole circuit
+---------------------------------
+
+Figures marked W4 come from the whole run of the circuit with the scheduled fast paths (README);
+the others from single ``signoff sim`` runs at typ on 24 December 2026, as the row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - status
+     - fix built
+     - covering run and what it showed
+   * - RV1
+     - 340 mV under and 380 mV over at typ; the 4 mm by 0.5 um gate is too slow for any drive.
+     - met at typ, open at the corners
+     - 2 mm by 0.4 um pass device. A 1/500 replica with its drain held at vout by a cascode reads the
+       load. A second input pair gives the proportional drive, with a tail that falls with the
+       replica current. Cc1's current divides at gb between Mf and a dump device whose current
+       follows the replica, so the gate's share falls and gb's conductance rises with the load.
+     - ``step`` at typ: 72.9 mV under, 64.9 mV over, 1.5 us recovery; ``loop`` at typ: 45.1, 46.6,
+       58.8, 59.8 and 48.2 degrees at 0, 0.1, 1, 5 and 20 mA (16:35 UTC). The other corners read
+       88 to 113 mV under (whole-corner step runs of 16:20 UTC) and W4.
+   * - RV2
+     - The gate-sensing assist pulled the output 374 mV under after a release at typ, 503 mV at
+       fast_cold.
+     - fixed at typ
+     - The assist is referred to the amplifier's second output with a threshold of Iu/16 and lets go
+       as the output comes back.
+     - ``step`` at typ: the undershoot after the release is inside the 72.9 mV of the rising edge;
+       W4 at the corners.
+   * - RV3
+     - One selftest run took 24 to over 60 minutes, the whole run 64 minutes on 8 cores.
+     - see W4
+     - The selftest bench's time is the subject of its own failure note and of the open items.
+     - W4 gives each selftest run's time and the whole run's wall time and core count.
+   * - RV4
+     - dc_output_mismatch read 15.8 % at 3 sigma, from the 240 kOhm between the split tails.
+     - see W4
+     - The amplifier has one undegenerated tail and the fast paths set the loop's speed.
+     - ``dc`` with 30 samples at slow_cold on the first circuit with the new amplifier: -0.60 to
+       +0.44 % (15:49 UTC); W4 at every corner.
+   * - RV5
+     - g_mb R_b of 0.85 at slow_hot, Ib's PMOS out of saturation.
+     - open
+     - Mb now drives vbase, the common source of the diodes that set Mf's and the dump's gates, so
+       there is no Ib. gb sits near 0.24 V and Mb at the edge of saturation.
+     - ``discharge_op`` at typ: g_mb R_b 6.4 at no load and 4.3 at 20 mA, Mb's V_DS 14 mV under
+       V_dsat (16:40 UTC); the rows discharge_local_gain and discharge_mb_saturated are open.
+   * - RV6
+     - The loop bench's operating point converged only through the transient fallback at the cold
+       corners.
+     - not run yet
+     - None. The bench still carries the fallback of 60 us.
+     - W4's logs, not read for the fallback yet.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - status
+     - fix built
+     - covering run and what it showed
+   * - AR1
+     - Scheduling a DC current into the gate leaves the gate without its balance at 20 mA.
+     - fixed at typ, open at 3.6 V cold
+     - No scheduled DC reaches the gate. The fast pair's halves reach the gate with opposite signs,
+       Mf keeps Is because the dump's sink is matched to the dump, and Mf's Is is returned by its
+       own replica. At 3.6 V and the cold corners the dump's V_DS leaves its sink unmatched (see
+       the failure note on the dump's V_DS).
+     - ``dc`` at typ and slow_hot: -0.12 and -0.18 % at 1.65 V; at fast_cold and 3.6 V the output
+       is 2.45 % low at 20 mA (16:55 UTC); W4.
+   * - AR2
+     - A replica whose drain sits at a bias node over-reads in triode, and the schedule can leave the
+       gate without its pull-up at start-up.
+     - partly fixed
+     - The replica's drain is held at vout by a cascode whose gate sits one V_SG under vout. The
+       schedule never reaches the DC pull-up (Mc3 and the returns), so an over-reading replica only
+       weakens the fast paths. The project row vin_step covers the step out of dropout.
+     - ``startup`` at all five corners: within 0.16 % (16:55 UTC). ``vin_step`` at typ: the output
+       peaks at 2.03 V and settles within 0.11 % (open).
+   * - AR3
+     - Scheduling a path by its bias current moves its poles with its gain.
+     - fixed for the discharge path
+     - Mf keeps its bias at every load and the dump adds conductance at gb, so the capture pole rises
+       with the load. The fast pair's tail does follow the load, because its drains have no
+       headroom for a steering pair at 1.65 V; its mirrors' poles stay above 50 MHz at its floor.
+       The local loop's margin is not printed yet.
+     - ``loop`` at typ, margins above. A bench for the local loop's margin is an open item.
+   * - AR4
+     - One schedule for both paths keeps too little margin; the test load's slope spreads 0.82 to
+       1.54 times.
+     - partly fixed
+     - Separate schedules: the fast pair halves near 10 mA and the dump makes the share fall from
+       about 0.1 mA; the test load's slope is not changed yet.
+     - ``loop`` at typ, margins above; ``bist_load`` in W4.
+   * - AR5
+     - An assist referred to vref stops outside the recovery band or pulls while regulating.
+     - fixed at typ
+     - The assist takes the amplifier's second output, so it shares the amplifier's offset.
+     - ``iq`` and ``dc`` print the assist's current; at slow_cold and 3.6 V under load it draws
+       0.73 mA while the output collapses (see AR1).
+
 Departures from the architecture
 --------------------------------
 
@@ -165,16 +275,24 @@ Departures from the architecture
      - the architecture
      - the first cut, and why
    * - ldo_pass
-     - W near 2.5 mm
-     - 4 mm by 0.5 um: with 2.5 mm the dropout bench read 362 mV at slow_hot against 300 mV; 4 mm
-       gives 250 mV (W2).
+     - 2 mm at L = 0.4 um
+     - As planned (2000 um, 80 fingers). The dropout bench reads 265 mV at slow_hot with the gate
+       at about 0.25 V rather than 0.05 V.
    * - ldo_gain
-     - Mc3 = Kc x Mc2 sources the gate current that balances I2 and Is
-     - Kc = 1 and six fixed pull-up units from a low-density diode carry the balance, because a
-       larger Kc g_mc1 left no phase margin; Cc2 is 24 pF and Rf 5 kOhm.
+     - Mc3 = Kc x Mc2 sources the gate current that balances I2 and Is; the replica schedules the
+       fast paths
+     - Kc = 4 with 30 kOhm under Mc1, and Mc3 carries only I2, because Mf's Is is returned by its
+       own replica in ldo_discharge. The main path's proportional drive comes from a second input
+       pair in ldo_gain, not from the amplifier, because the amplifier's output is its slow,
+       unscheduled path; the pair's tail follows the replica. Cc2 is 1 pF with Rf of 5 kOhm into ea,
+       and 3.5 pF on ea sets the amplifier's dominant pole. The schedule's replica node carries
+       20 pF, so the fast paths keep their strength through a 1 us load edge.
    * - ldo_discharge
-     - Cc1 near 20 pF
-     - 3.6 pF, the most that kept 45 degrees at 20 mA in the loop bench; the step rows stay open.
+     - Cc1 near 20 pF; Mb with load Ib drives Mf's gate gf
+     - Cc1 is 10 pF. Mb drives vbase, the common source of two diodes that set the gates of Mf and
+       of a dump device on gb; the dump takes 60 times the replica current, up to about 260 uA,
+       and a matched sink takes it out again. A replica of Mf returns Is to the gate, and a diode
+       from ca to the gate turns Mf off in dropout. The port list gains pr, the replica current.
    * - ldo_ea
      - folded pair at 2 x 10 uA
      - One tail of 2 Iu without degeneration, folding sources of 2.5 Iu a side so that a fold never

@@ -237,3 +237,107 @@ are now cascoded from a bias at the cascodes' own density. In the same sweep tha
 at typ and the cold corners (29 nA at typ), but not at slow_hot and fast_hot (120 and 261 nA),
 where the cascodes have too little headroom under the diode. There it still lowers the trip point
 by a few mV.
+
+Fast paths scheduled by the pass current
+========================================
+
+The entries below were met while the fast paths were rebuilt around a 2 mm pass device and a
+replica of it. Unless an entry says otherwise, the figures come from ``signoff sim`` runs of the
+named bench at typ on 24 December 2026, between 15:00 and 17:00 UTC, one run a figure.
+
+Cc1's current was steered after Mf, where the load could not speed it up
+-------------------------------------------------------------------------
+
+The first cut split Mf's drain current between the gate and VIN with a translinear pair and
+cancelled the steered DC with a replica of the pair. The step met its rows at typ (73 mV under,
+52 mV over), but the loop read 40, 15, 8.5, 9.7 and 30 degrees at 0, 0.1, 1, 5 and 20 mA. The
+drive admittance from vsense into a held gate showed why: Cc1 (10 pF) reached the gate through a
+pole near 4 MHz, set by g_mf/Cc1, whatever the load, and Mb's boost did not help above a few MHz.
+The steering now happens at gb. A dump device with its source on gb takes a load-dependent current,
+so the gate's share falls and gb's conductance rises with the load.
+
+A sink that led its dump made the schedule regenerate
+----------------------------------------------------
+
+The dump's sink was first mirrored straight from the replica, while the dump's gate followed
+through two more mirrors. During a load rise the sink moved first and took the difference through
+Mf, which pulled the gate down and raised the pass current further. With ten times the replica
+current in the dump the loop read 29 degrees at 1 mA with a resonance near 3 MHz, and with 20 times
+the rising edge overshot by 167 mV. The sink and the dump's gate now come from two identical
+branches (XMPX and XMPK into two like diodes), so they move together.
+
+gb sat at 0.1 V and Mb in triode
+--------------------------------
+
+With Mb at 40 um and the follower at 20 um, gb sat near 0.1 V, the Is sinks ran in triode and Mb's
+loop had no gain. Mb is now 2 um by 1 um and the follower 80 um, which puts gb near 0.24 V at typ.
+This is still at the edge: the discharge_op bench reads Mb's V_DS 14 mV under its V_dsat and a local
+gain of 6.4 at no load and 4.3 at 20 mA, against 10. A wider Mb or higher diodes moved gb enough to
+starve the sinks, and the output collapsed under load, so these rows stay open.
+
+The pair's reference input held the gate up in dropout
+------------------------------------------------------
+
+The fast pair's reference device first had its drain on the gate. In dropout the gate fell under
+the pair's common source, so that device ran backwards as a follower from vref and held the gate
+near vref less one V_GS (0.36 V at slow_hot). The dropout bench read 398 mV at slow_hot. The
+reference half now reaches the gate through two mirrors, and the dropout bench reads 265 mV there.
+
+The gain path ran out of range at 125 C and 1.65 V
+--------------------------------------------------
+
+Mc3 first returned both I2 and Mf's Is to the gate. At slow_hot the amplifier's output reached its
+top at 1.27 V with Mc1 at 8.5 uA, which was not enough, and the output stood 12 % high at no load in
+the dc bench. Mf's DC current is now returned by a replica of Mf on ca mirrored onto the gate (XMFR,
+XMPF, XMPFO), so Mc3 carries only I2. A diode from ca to the gate (XMST) turns both off in dropout.
+
+The folded amplifier lost its gain near dropout
+-----------------------------------------------
+
+With the tail resistor of the first cut the amplifier's folding sources ran out of headroom under
+1.55 V at slow_hot, its output stopped at 0.67 V and the dropout bench read 384 mV there. The
+undegenerated amplifier with its second output keeps its gain and the dropout bench reads 262 mV.
+Its higher gain made the no-load loop unreadable (the return ratio started near 180 degrees at
+10 Hz), because Cc2 closed a loop from ea through vsense back into the amplifier. A 3.5 pF MIM on ea
+sets the amplifier's dominant pole and the loop reads 45.1 degrees at no load. At 20 pF the no-load
+margin was 57 degrees but the step grew to 123 mV, because the amplifier then tracks the ramp's end
+too slowly.
+
+Quiescent current at 211 uA
+---------------------------
+
+The first balanced set (Is of 8 Iu, its diode at Is, I2 of 4 Iu with two pull-ups) drew 211 uA in
+the iq bench against 140 uA. Is is now 5 Iu, the diodes of ca and cx run at an eighth of Mf's
+width and current at the same density, the pull-ups are gone and I2's diode runs at Iu/2. The iq
+bench reads 138.9 uA. Cutting Is to 4 Iu reached 129 uA but dropped the margins at 0.1 and 1 mA
+to 28 and 34 degrees, because the capture at gb slows with Is.
+
+The dump's V_DS at 3.6 V
+------------------------
+
+Md runs with VIN across it and its sink with gb across it, so at 3.6 V drain-induced barrier
+lowering puts more current through Md than its sink takes, and Mf loses the difference. At
+fast_cold the dc bench reads the output 2.45 % low at 20 mA and 3.6 V, and at slow_cold and 3.6 V
+it collapses from 10 mA up (Mf at 21 uA against 35 uA returned by its replica, whole-corner runs
+of 16:40 UTC). A cascode on Md with its gate on vref mends the dc rows at every corner, but the
+release overshoot at typ grows from 65 to 115 mV and the loop bench's return ratio then starts near
+180 degrees at 10 Hz. Lengthening Md, its sink and their diodes to 2 um did the same. Both point to
+a slow positive loop through the schedule (pass gate, replica, dump and fast pair's tail, back to
+the gate's DC balance) that the dump's mismatch happened to cancel. The circuit keeps L = 1 um and
+no cascode, and dc_output stays open at the cold corners at 3.6 V.
+
+The supply ramp stalled the simulator
+-------------------------------------
+
+With steps up to 200 ns the dc, iq, dropout and startup benches stopped with "timestep too small"
+at 2 to 7 us, while VIN passed about 1.5 V, at slow_cold, fast_cold and fast_hot. With a largest
+step of 20 ns a copy of the fast_cold dc deck ran through. The four benches now take steps of at
+most 50 ns, and every corner run of them finishes.
+
+VIN stepping out of dropout puts 2 V on the output
+--------------------------------------------------
+
+The vin_step bench holds 20 mA at VIN = 1.3 V, where the gate sits near 0.1 V, and steps VIN to
+3.3 V in 1 us. The output rises to 2.03 V before the gate catches up, because the gate has to rise
+by 2.7 V and the amplifier starts from the bottom of its range. It settles within 0.11 % of
+1.2 V. Not fixed yet.

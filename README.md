@@ -4,24 +4,36 @@ A hard macro that regulates the 1.65 to 3.6 V I/O supply down to a 1.2 V rail fo
 sg13g2_stdcell domain of up to 20 mA, with no external capacitor and the domain's own 100 pF as the
 only load capacitance, from -40 to 125 C. The regulator follows the transient-improved topology of
 Wang et al. (A Capacitor-less Transient-Response-Improved CMOS Low-Dropout Regulator, sections 3
-and 4): an error amplifier and the Mc1 to Mc3 gain stage drive a PMOS pass device, a unilateral
-discharge path (Mf, Mb, Cc1) pulls the pass gate down on an undershoot, and a charge path (Cc2 and
-Rf into the gain stage) pulls it up on an overshoot. A self-test mode lets a wafer-sort tester check
-the load transient on chip. An HV NMOS load steps the output, two StrongARM latches compare a
-divided output against a window of 1.2 V plus or minus 60 mV, and a SystemVerilog sequencer counts
-the samples outside the window and shifts the count out with a pass bit.
+and 4): an error amplifier and the Mc1 to Mc3 gain stage drive a 2 mm PMOS pass device, a
+unilateral discharge path (Cc1 into the common-gate Mf, boosted by Mb) pulls the pass gate down on
+an undershoot, and the charge path (Cc2 and Rf into the amplifier's output, through Kc) pulls it up
+on an overshoot.
+
+The fast paths are scheduled by the load. A 1/500 replica of the pass device, its drain held at
+vout by a cascode, reads the pass current. A second input pair gives the proportional drive into
+the gate, and its tail falls as the replica current rises. Cc1's current divides at gb between Mf
+and a dump device that takes 60 times the replica current to VIN, so the share that reaches the
+gate falls with the load while gb's conductance rises. No scheduled DC current reaches the gate:
+the pair's halves arrive with opposite signs, a matched sink takes the dump's current out of gb
+again, and Mf's own DC current is returned by a replica of Mf. The amplifier's second output
+drives an assist that pulls the output down only while it stands a few mV above the loop's level.
+
+A self-test mode lets a wafer-sort tester check the load transient on chip. An HV NMOS load steps
+the output, two StrongARM latches compare a divided output against a window of 1.2 V plus or minus
+60 mV, and a SystemVerilog sequencer counts the samples outside the window and shifts the count out
+with a pass bit.
 
 ```
             VIN (1.65..3.6 V)
-   +------------+-------------+--------------+----------------+
-   |            |             |              |                |
- ldo_bias -nb,pb-> ldo_ea --ea--> ldo_gain --gate--+--> ldo_pass ---+--> VOUT --+-- load, 100 pF
- (beta mult.)  vref ->|  ^          ^  (Mc1..Mc3, |   (PMOS pass,   |           |
-               (10k)  |  |          |   Cc2, Rf)  |    rhigh bleed) |           |
-                      |  |          |             +-- ldo_assist ---+           |
-                      |  +-- VSENSE +-------------+-- ldo_discharge             |
-                      |      ^                        (Mf, Mb, Cc1, C0)         |
-                      |      +--------------- sense at the load ----------------+
+   +------------+--------------+----------------------+----------------+
+   |            |              |                      |                |
+ ldo_bias -nb,pb-> ldo_ea --ea--> ldo_gain ------gate--+--> ldo_pass ---+--> VOUT --+-- load, 100 pF
+ (beta mult.)  vref ->|  |        (Mc1..Mc3, Cc2, Rf, |   (2 mm PMOS,   |           |
+               (10k)  |  |         second pair,       |    rhigh bleed) |           |
+                      |  |         pass replica) --pr--+-- ldo_discharge |           |
+                      |  +--excess--> ldo_assist -------(Cc1, Mf, Mb,    |           |
+                      |                   |              dump, C0)       |           |
+                      +------ VSENSE -----+---------------------------------------- sense at the load
    self-test (VIN domain)                           sequencer (1.2 V domain)
    bist_ladder: vref -> 0.855 V, 0.945 V             bist_sequencer.sv (d_cosim)
    bist_divider: 0.75 x VOUT, 10 uA, MIM-balanced    clk, rst_n, start
