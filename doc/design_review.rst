@@ -72,7 +72,7 @@ Findings on the plan
      - Degenerated Mc1 with Kc = 1, a degenerated amplifier pair and a 24 pF Cc2 for the outer loop,
        Cc1 at 3.6 pF, sized with the loop bench; the Python loop model is ``ldopy/loopmodel.py``.
      - ``loop`` bench; ``python3 -m ldopy.loopmodel``
-     - Loop bench runs (``signoff sim signoff/ldo.toml loop --samples 0``) before the bench's operating point was settled with optran, beside ``python3 -m ldopy.loopmodel --bench`` on the same runs. Phase margin, model against bench, at 0 / 0.1 / 1 / 5 / 20 mA: typ 48.4/84.2/57.7/47.0/45.2 against 46.7/85.1/57.9/47.0/45.7; slow_hot 50.9/81.1/57.0/48.9/91.6 against 50.3/81.8/57.6/49.0/92.8; fast_cold 50.6/86.3/64.0/51.4/48.3 against 51.6/87.0/63.9/51.1/48.6. In W2 the bench's worst margin is 43.8 degrees at slow_cold (phase_margin open there) and 45.7 to 50.0 elsewhere.
+     - Loop bench runs (``signoff sim signoff/ldo.toml loop --samples 0``) before the bench's operating point was settled with optran, beside ``python3 -m ldopy.loopmodel --bench`` on the same runs. Phase margin, model against bench, at 0 / 0.1 / 1 / 5 / 20 mA: typ 48.4/84.2/57.7/47.0/45.2 against 46.7/85.1/57.9/47.0/45.7; slow_hot 50.9/81.1/57.0/48.9/91.6 against 50.3/81.8/57.6/49.0/92.8; fast_cold 50.6/86.3/64.0/51.4/48.3 against 51.6/87.0/63.9/51.1/48.6. In W2 the bench's worst margin is 43.8 degrees at slow_cold (phase_margin open there) and 45.7 to 50.0 elsewhere. On the redesigned core at typ (loop bench 24 December 2026, 16:36 UTC, model 16:59 UTC) the model reads 48.9/44.8/58.8/59.2/49.3 against 45.1/46.6/58.8/59.8/48.2. The other corners have not been run with it.
    * - DR8
      - A 30 mV undershoot from no load needs about 40 uA into the pass gate within 16 ns, which the
        main path cannot give.

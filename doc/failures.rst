@@ -202,7 +202,56 @@ up to 1.3 uA of assist current at no load and 2.4 uA at 20 mA (sample 9, which a
 20 mA), against under 1 fA in every quiet sample. This is not fixed here. The scheduled fast paths
 must restore the margin, and the loop model's test at typ and no load
 (``test_extraction_at_typ_no_load``, 30 to 70 degrees) fails until they do, since the model now
-gives -32.5 degrees.
+gives -32.5 degrees. With the redesigned core the test passes (the entry below).
+
+Loop model lost Mf in the redesigned core
+-----------------------------------------
+
+On the redesigned core the loop model stopped with "no Mf". The role finder took Mf and the dump,
+which share Cc1's end gb, for a steering pair, and so no device was left to draw on the gate from
+gb. A net that a capacitor from vsense reaches is now the capture node of the discharge path and
+never a steering node. Mf and the dump are stamped whole on gb, with their gates on their own rows
+behind the diodes to the base, and the model gained the fast pair with its tail and mirrors, the
+pole of Mc2's node and the matched sink's gate.
+
+Two paths that we did not expect to matter set the margin at load. Mf's replica is mirrored onto
+the gate 7.7 times over, and at 30 to 50 MHz the current through Mf's C_GS sets its gate apart
+from the base, so the replica carries a derivative current into the gate. At 20 mA and 50 MHz it
+is about a third of Mf's own. The matched sink's C_GD lifts its gate with gb against a diode of
+about 94 uS, so at 20 mA the sink's 2 mS takes part of Cc1's current, and holding that gate at AC
+ground costs 2.5 degrees. Both are now in the model.
+
+The model's margins beside the loop bench at typ follow. The bench ran on 24 December 2026 at
+16:36 UTC, and ``python3 -m ldopy.loopmodel --bench`` read its files at 16:59 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (mA)
+     - 0
+     - 0.1
+     - 1
+     - 5
+     - 20
+   * - model (deg)
+     - 48.9
+     - 44.8
+     - 58.8
+     - 59.2
+     - 49.3
+   * - loop bench (deg)
+     - 45.1
+     - 46.6
+     - 58.8
+     - 59.8
+     - 48.2
+
+At no load the model reads 3.9 degrees high, because it holds the bias lines at AC ground. At that
+point the assist sits at its threshold, so the amplifier's second output swings its trip node,
+which couples onto pb through the gate capacitance of its bias stack. pb then moves every PMOS
+source, and Mf's gate bias among them reaches the gate through the replica's mirror. We checked
+this on a linearisation of every device at the same operating points: it reads 44.5 degrees, and
+47.8 with pb held, where the model reads 48.9. The other loads are within 2 degrees of the bench.
 
 An assist that switched overran by a volt
 -----------------------------------------

@@ -25,8 +25,11 @@ class LoopModelError(ValueError):
 class LoopParameters:
     """Small-signal parameters of the whole loop in SI units, named as in Wang et al., section 3.
 
-    The three shares are the parts of each path's current that reach the pass gate, the rest
-    being steered to a dump node. They default to 1, a path wired straight to the gate.
+    The three shares are the parts of each path's current that a steering pair passes to the pass
+    gate, the rest going to a dump node. They default to 1, a path wired straight to the gate.
+    The parameters after them carry the redesigned core (the mirror poles, the fast pair, the dump
+    beside Mf, the diodes that set Mf's and the dump's gates, and Mf's replica) and default to a
+    circuit without them.
     """
     g_m1: float     # amplifier, vsense to ea, degenerated pair and folded mirror
     R1: float       # ea node
@@ -42,10 +45,10 @@ class LoopParameters:
     g_dsf: float
     Cc1: float      # discharge path, vsense to gb
     C_gb: float
-    g_is: float     # sink Is on gb
+    g_is: float     # sinks on gb
     g_mb: float     # Mb, gate fed from gb through the follower
-    R_b: float      # gf node
-    C0: float       # with Mf's gate capacitance
+    R_b: float      # Mb's drain, the base
+    C0: float
     a_f: float      # PMOS follower gain, gb to Mb's gate
     g_mp: float     # pass device
     R_out: float    # pass g_ds, bleed and load
@@ -54,6 +57,38 @@ class LoopParameters:
     s_g: float = 1.0    # main path, g_m1 through g_m2
     s_d: float = 1.0    # discharge path, Mf
     s_c: float = 1.0    # charge path, Cc2 through g_m2
+    tau_m2: float = 0.0     # Mc2's diode node, C / g
+    g_fp: float = 0.0       # fast pair, vsense to gate current through its sense half and PMOS mirror
+    g_fn: float = 0.0       # the same through its reference half and both mirrors
+    tau_fp: float = 0.0     # fast pair's PMOS diode on the sense half
+    tau_fm: float = 0.0     # PMOS diode on the reference half
+    tau_fn: float = 0.0     # NMOS diode that turns it onto the gate
+    tau_ft: float = 0.0     # fast pair's tail, C / g
+    tau_fz: float = 0.0     # its zero, the sense input's C_GS over its g_m
+    k_ft: float = 0.0       # the tail's weight in the sense half's current, g_s x / (g_m - g_s x)
+    tau_zp: float = 0.0     # the sense input's C_GD into its diode over the half's current gain
+    C_gsf: float = 0.0      # Mf, gf to gb
+    g_md: float = 0.0       # dump Md, gate gx, source gb, drain on a supply
+    g_mbd: float = 0.0
+    g_dsd: float = 0.0
+    C_gsd: float = 0.0      # Md, gx to gb
+    g_df: float = 0.0       # diode from gf to the base, gm + g_ds; 0 puts Mf's gate on the base
+    g_bdf: float = 0.0      # its body transconductance
+    G_gf: float = 0.0       # gf to ground, its bias source
+    C_gf: float = 0.0
+    g_dx: float = 0.0       # diode from gx to the base; 0 puts the dump's gate on the base
+    g_bdx: float = 0.0
+    G_gx: float = 0.0
+    C_gx: float = 0.0
+    g_mk: float = 0.0       # sinks on gb whose gate gk is a mirror's diode, not a bias line
+    g_mkb: float = 0.0      # a device on gk that sinks from the base
+    G_gk: float = 0.0       # gk to ground; 0 holds gk at AC ground and C_gdk on gb
+    C_gk: float = 0.0
+    C_gdk: float = 0.0      # the sinks' C_GD, gk to gb
+    g_mr: float = 0.0       # Mf's replica, gate gf, source on the base
+    g_br: float = 0.0       # its gmb + g_ds
+    K_r: float = 0.0        # mirror from the replica's drain onto the gate
+    tau_r: float = 0.0
 
     def __post_init__(self):
         for item in fields(self):
@@ -136,12 +171,14 @@ def with_schedule(p, pass_current, **schedule):
 # Wang et al. write the loop as Norton equations at the pass gate and the output, (18) and (19),
 # with the two fast paths folded in as currents, (12) to (17). Here every node of those equations
 # keeps its own row, so nothing is dropped: the pass device's C_GS (in Cg) and C_GD, the load
-# C_L (the paper's C_INT), Mf's output conductance and the local loop's pole at gf stay in.
-# Unknowns are the node voltages below. The follower from gb to Mb's gate is a gain a_f with no
-# node of its own, and Mf's gate capacitance is lumped into C0 at gf.
+# C_L (the paper's C_INT), Mf's output conductance and the local loop's pole at the base stay in.
+# The redesigned core adds rows for the gates of Mf and the dump, set by diodes on the base, and
+# for the mirrors between a path's input and the gate. The follower from gb to Mb's gate is a gain
+# a_f with no node of its own.
 
-NODES = ("ea", "rf", "gate", "gb", "gf", "vout", "sense")
-EA, RF, GATE, GB, GF, VOUT, SENSE = range(len(NODES))
+NODES = ("ea", "rf", "gate", "gb", "gf", "vout", "sense", "base", "gx", "gk", "mirror", "replica", "fast_t",
+         "fast_p", "fast_m", "fast_n")
+EA, RF, GATE, GB, GF, VOUT, SENSE, BASE, GX, GK, MIRROR, REPLICA, FAST_T, FAST_P, FAST_M, FAST_N = range(len(NODES))
 AMPLIFIER = len(NODES)      # the amplifier's own part of v(ea), a row only while s_c differs from s_g
 
 
@@ -150,7 +187,11 @@ def node_count(p):
 
 
 def nodal_matrices(p):
-    """Conductance and capacitance matrices G, C of the open loop, so that (G + s C) v = injected currents."""
+    """Conductance and capacitance matrices G, C of the open loop, so that (G + s C) v = injected currents.
+
+    The mirror and replica rows are normalised: each holds its input, a voltage or a current,
+    behind a single pole C / g of the mirror's diode, and its output draws on that row.
+    """
     n = node_count(p)
     G = np.zeros((n, n))
     C = np.zeros((n, n))
@@ -166,6 +207,22 @@ def nodal_matrices(p):
         # value * v(control) flows into node into, so it leaves on the left-hand side with a minus
         G[into, control] -= value
 
+    def lag(row, tau, inputs):
+        # v(row) (1 + s tau) = sum of weight * v(input)
+        G[row, row] += 1.0
+        C[row, row] += tau
+        for control, weight in inputs:
+            G[row, control] -= weight
+
+    def tie(node, onto):
+        # node merged into onto: its currents join onto's row and its voltage is held equal
+        G[onto] += G[node]
+        C[onto] += C[node]
+        G[node] = 0.0
+        C[node] = 0.0
+        G[node, node] = 1.0
+        G[node, onto] = -1.0
+
     # ea: the amplifier's output current g_m1 v(sense) into R1 || C1, the paper's I_in R1
     conductance(G, EA, None, 1 / p.R1)
     conductance(C, EA, None, p.C1)
@@ -179,8 +236,8 @@ def nodal_matrices(p):
         conductance(C, SENSE, EA, p.Cc2)
         conductance(G, RF, None, 1.0)       # rf unused, tied down to keep the matrix regular
 
-    # pass gate, (18): R2, C_GD to vout, and g_mc1 Kc v(ea) from Mc3; Cg adds C_GS and the
-    # gate stage's own capacitance, which (18) leaves out
+    # pass gate, (18): R2, C_GD to vout; Cg adds C_GS and the gate stage's own capacitance,
+    # which (18) leaves out
     conductance(G, GATE, None, 1 / p.R2)
     conductance(C, GATE, None, p.Cg)
     conductance(C, GATE, VOUT, p.C_GD)
@@ -188,15 +245,28 @@ def nodal_matrices(p):
     # main and charge paths' shares
     # (18) writes Mc3's current as two terms, the amplifier's g_mc1 R1 Kc I_in and the charge
     # path's I_cc2. With unequal shares the amplifier's part of v(ea), g_m1 v(sense) into R1 || C1
-    # alone, gets a row of its own, and the charge path's part is the rest of v(ea).
+    # alone, gets a row of its own, and the charge path's part is the rest of v(ea). Both reach the
+    # gate through Mc2's diode node.
     if node_count(p) == len(NODES):
-        transconductance(GATE, EA, p.s_g * p.g_m2)
+        lag(MIRROR, p.tau_m2, [(EA, p.s_g)])
     else:
         conductance(G, AMPLIFIER, None, 1 / p.R1)
         conductance(C, AMPLIFIER, None, p.C1)
         transconductance(AMPLIFIER, SENSE, p.g_m1)
-        transconductance(GATE, EA, p.s_c * p.g_m2)
-        transconductance(GATE, AMPLIFIER, (p.s_g - p.s_c) * p.g_m2)
+        lag(MIRROR, p.tau_m2, [(EA, p.s_c), (AMPLIFIER, p.s_g - p.s_c)])
+    transconductance(GATE, MIRROR, p.g_m2)
+
+    # fast pair: both halves push the gate the same way, the reference half through two mirrors.
+    # The tail row holds v(tail) / x, where x is the share of vsense the tail follows at low
+    # frequency. The sense input's C_GD feeds vsense into its diode against its drain current.
+    lag(FAST_T, p.tau_ft, [(SENSE, 1.0)])
+    C[FAST_T, SENSE] -= p.tau_fz
+    lag(FAST_P, p.tau_fp, [(SENSE, 1.0 + p.k_ft), (FAST_T, -p.k_ft)])
+    C[FAST_P, SENSE] += p.tau_zp
+    lag(FAST_M, p.tau_fm, [(FAST_T, 1.0)])
+    lag(FAST_N, p.tau_fn, [(FAST_M, 1.0)])
+    transconductance(GATE, FAST_P, p.g_fp)
+    transconductance(GATE, FAST_N, p.g_fn)
 
     # Mf, (13) before the local loop is closed: its drain current
     # g_mf (v_gf - v_gb) - g_mbf v_gb + g_dsf (v_gate - v_gb) enters gb, and its share s_d leaves
@@ -206,17 +276,52 @@ def nodal_matrices(p):
         transconductance(into, GF, sign * p.g_mf)
         transconductance(into, GB, -sign * (p.g_mf + p.g_mbf + p.g_dsf))
         transconductance(into, GATE, sign * p.g_dsf)
+    conductance(C, GF, GB, p.C_gsf)
 
-    # discharge path, (15): Cc1 from sense to gb, with the sink Is and gb's own capacitance
+    # dump Md beside Mf: its current g_md (v_gx - v_gb) - (g_mbd + g_dsd) v_gb comes from a supply
+    transconductance(GB, GX, p.g_md)
+    transconductance(GB, GB, -(p.g_md + p.g_mbd + p.g_dsd))
+    conductance(C, GX, GB, p.C_gsd)
+
+    # discharge path, (15): Cc1 from sense to gb, with the sinks and gb's own capacitance
     conductance(C, SENSE, GB, p.Cc1)
     conductance(C, GB, None, p.C_gb)
     conductance(G, GB, None, p.g_is)
 
-    # local loop: Mb pulls g_mb a_f v(gb) out of gf, R_b || C0, so that with C0 = 0
-    # G_mfb = g_mf (1 + g_mb a_f R_b) + g_mbf as in (13)
-    conductance(G, GF, None, 1 / p.R_b)
-    conductance(C, GF, None, p.C0)
-    transconductance(GF, GB, -p.g_mb * p.a_f)
+    # local loop: Mb pulls g_mb a_f v(gb) out of the base, R_b || C0, so that with C0 = 0 and
+    # Mf's gate on the base G_mfb = g_mf (1 + g_mb a_f R_b) + g_mbf as in (13)
+    conductance(G, BASE, None, 1 / p.R_b)
+    conductance(C, BASE, None, p.C0)
+    transconductance(BASE, GB, -p.g_mb * p.a_f)
+
+    # gates of Mf and the dump: a diode from each to the base, whose current
+    # g_d (v_g - v_base) - g_bd v_base leaves the gate node and enters the base
+    for node, g_d, g_bd, g_ground, c_ground in ((GF, p.g_df, p.g_bdf, p.G_gf, p.C_gf),
+                                                (GX, p.g_dx, p.g_bdx, p.G_gx, p.C_gx)):
+        conductance(G, node, None, g_ground)
+        conductance(C, node, None, c_ground)
+        conductance(G, node, BASE, g_d)
+        transconductance(node, BASE, g_bd)
+        transconductance(BASE, BASE, -g_bd)
+
+    # sinks' gate: their C_GD lifts it with gb against its diode, and the sinks then take more
+    # of gb's current. A device on it that sinks from the base weakens the local loop with it.
+    if p.G_gk > 0:
+        conductance(G, GK, None, p.G_gk)
+        conductance(C, GK, None, p.C_gk)
+        conductance(C, GK, GB, p.C_gdk)
+        transconductance(GB, GK, -p.g_mk)
+        transconductance(BASE, GK, -p.g_mkb)
+    else:
+        G[GK, GK] = 1.0
+        conductance(C, GB, None, p.C_gdk)
+
+    # Mf's replica on gf and the base: g_mr (v_gf - v_base) - g_br v_base from its drain into the
+    # base, and K_r times it into the gate through the mirror
+    transconductance(BASE, GF, p.g_mr)
+    transconductance(BASE, BASE, -(p.g_mr + p.g_br))
+    lag(REPLICA, p.tau_r, [(GF, p.g_mr), (BASE, -(p.g_mr + p.g_br))])
+    transconductance(GATE, REPLICA, p.K_r)
 
     # output, (19): R_out || C_L and the pass current g_mp v(gate), which leaves vout as the gate rises
     conductance(G, VOUT, None, 1 / p.R_out)
@@ -225,7 +330,20 @@ def nodal_matrices(p):
 
     # sense: the amplifier inputs' gates, which the paper leaves out
     conductance(C, SENSE, None, p.C_s)
+
+    # a gate without its diode is the base itself, as in the first circuit
+    if p.g_df == 0:
+        tie(GF, BASE)
+    if p.g_dx == 0:
+        tie(GX, BASE)
     return G, C
+
+
+def discharge_share(p):
+    """Mf's part of the common-gate conductance on gb, the share of Cc1's current that reaches the gate."""
+    into_gate = p.g_mf + p.g_mbf
+    total = into_gate + p.g_md + p.g_mbd
+    return p.s_d * into_gate / total if total > 0 else 0.0
 
 
 # LOOP GAIN AND POLES

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ldopy.extract import RUNS, bench_margins, extract, load_label
-from ldopy.loopmodel import LoopModelError, closed_loop_poles, loop_margins
+from ldopy.loopmodel import LoopModelError, closed_loop_poles, discharge_share, loop_margins
 
 # SIZING
 # A swept value replaces the drawn one and keeps every parasitic found around it. Kc and Mc1's
@@ -165,6 +165,8 @@ def main(argv=None):
             print(f"model_gm_db_{label} = {_figure(found.gain_margin_db)}")
             print(f"model_ugf_hz_{label} = {_figure(found.unity_hz)}")
             print(f"model_rhp_poles_{label} = {int(np.sum(poles.real > 0))}")
+            print(f"model_discharge_share_{label} = {discharge_share(extraction.parameters):.6g}")
+            print(f"model_fast_gm_s_{label} = {extraction.parameters.g_fp + extraction.parameters.g_fn:.6g}")
             if load in bench:
                 print(f"bench_pm_deg_{label} = {_figure(bench[load].phase_margin_deg)}")
                 print(f"bench_gm_db_{label} = {_figure(bench[load].gain_margin_db)}")

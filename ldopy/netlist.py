@@ -153,13 +153,25 @@ def is_mos(device):
     return device.kind in ("nmos", "pmos")
 
 
+def sense_capacitor_ends(devices):
+    """Nets that a capacitor from vsense reaches, other than vsense itself."""
+    ends = set()
+    for device in devices:
+        if device.kind == "capacitor" and "vsense" in device.nets:
+            ends.update(net for net in device.nets if net != "vsense")
+    return ends
+
+
 def steering_pairs(devices, target="gate"):
     """Steering pairs into target by the net whose current they split."""
     # MOS of one kind with their sources on one internal net, some draining to target and the
-    # rest elsewhere, and a drain of the same kind feeding that net
+    # rest elsewhere, and a drain of the same kind feeding that net. A net that a capacitor from
+    # vsense reaches is the discharge path's own capture node, where Mf and a dump share Cc1's
+    # current, and is left to the discharge path's roles.
+    captured = sense_capacitor_ends(devices)
     groups = {}
     for device in devices:
-        if is_mos(device) and device.s not in SUPPLIES and device.s != target:
+        if is_mos(device) and device.s not in SUPPLIES and device.s != target and device.s not in captured:
             groups.setdefault((device.kind, device.s), []).append(device)
     pairs = {}
     for (kind, node), group in groups.items():
@@ -200,30 +212,92 @@ def find_roles(devices):
     def between(device, a, b):
         return set(device.nets) == {a, b} or (a == b and device.nets == (a, a))
 
+    def diode(device, net, kind):
+        return device.kind == kind and device.d == net and device.g == net
+
+    def mirror_output(diode_net, kind, target):
+        return lambda d: d.kind == kind and d.g == diode_net and d.d == target
+
+    nets = {"ea": "ea", "gate": "gate", "vout": "vout", "sense": "vsense"}
+
     # PASS DEVICE AND OUTPUT
     pick("pass", "PMOS pass device (gate on gate, drain on vout)",
          lambda d: d.kind == "pmos" and d.g == "gate" and d.d == "vout")
 
     # DISCHARGE PATH
+    # Mf is common-gate from Cc1's end gb, straight onto the gate or onto a pair that steers
+    # into it. A dump beside it on gb takes a share of Cc1's current to a supply.
     mf = pick("mf", "Mf (NMOS, drain on the pass gate or on a pair steering into it, source off vss)",
               lambda d: d.kind == "nmos" and feeds_gate(d) and d.s != "vss")[0]
     steer("discharge", mf.d)
     gb, gf = mf.s, mf.g
     pick("cc1", f"Cc1 (capacitor from vsense to Mf's source {gb})",
          lambda d: d.kind == "capacitor" and between(d, "vsense", gb), many=True)
-    pick("is", f"sink Is (drain on {gb}, source on vss)",
-         lambda d: is_mos(d) and d.d == gb and d.s == "vss", many=True)
+    sinks = pick("is", f"sink Is (drain on {gb}, source on vss)",
+                 lambda d: is_mos(d) and d.d == gb and d.s == "vss", many=True)
+    gk = {device.g for device in sinks if device.kind == "nmos"} - SUPPLIES
+    if len(gk) > 1:
+        raise LoopModelError(f"sinks on {gb} take their gates from several nets: {', '.join(sorted(gk))}")
+    gk = gk.pop() if gk else None
+    dump = pick("dump", f"dump Md (NMOS, source on {gb}, drain on a supply)",
+                lambda d: d.kind == "nmos" and d.s == gb and d is not mf and d.d in SUPPLIES, many=True,
+                optional=True)
+    if len({device.g for device in dump}) > 1:
+        raise LoopModelError("dump devices have their gates on several nets: "
+                             + ", ".join(sorted({device.g for device in dump})))
     follower = pick("follower", f"PMOS follower (gate on {gb})",
                     lambda d: d.kind == "pmos" and d.g == gb and d.s not in SUPPLIES)[0]
     mbg = follower.s
     pick("follower_load", f"follower bias (drain on {mbg})",
          lambda d: is_mos(d) and d.d == mbg and d is not follower, many=True)
-    pick("mb", f"Mb (NMOS, drain on Mf's gate {gf}, gate on the follower output {mbg})",
-         lambda d: d.kind == "nmos" and d.d == gf and d.g == mbg and d.s == "vss")
-    pick("ib", f"load Ib of Mb (PMOS, drain on {gf})",
+
+    # Mb drives Mf's gate itself, or the common source of diodes that set Mf's and the dump's gates
+    mb = pick("mb", f"Mb (NMOS, gate on the follower output {mbg}, source on vss)",
+              lambda d: d.kind == "nmos" and d.g == mbg and d.s == "vss")[0]
+    base = mb.d
+    if base != gf:
+        pick("gate_diode", f"diode setting Mf's gate (NMOS, gate and drain on {gf}, source on Mb's drain {base})",
+             lambda d: diode(d, gf, "nmos") and d.s == base, many=True)
+        pick("replica", f"replica of Mf (NMOS, gate on {gf}, source on {base})",
+             lambda d: d.kind == "nmos" and d.g == gf and d.s == base and d.d != gf, many=True, optional=True)
+    else:
+        roles.devices["gate_diode"] = roles.devices["replica"] = []
+    gx = None
+    if dump:
+        gx = dump[0].g
+        if gx in (gf, base):
+            raise LoopModelError(f"the dump's gate {gx} is Mf's gate or Mb's drain, which the loop model leaves out")
+        pick("dump_diode", f"diode setting the dump's gate (NMOS, gate and drain on {gx}, source on {base})",
+             lambda d: diode(d, gx, "nmos") and d.s == base, many=True)
+    else:
+        roles.devices["dump_diode"] = []
+
+    # A sink whose gate is a mirror's diode and not a bias line moves with gb through its C_GD
+    if gk is not None:
+        pick("sink_diode", f"diode on the sinks' gate {gk} (NMOS, gate and drain on it)",
+             lambda d: diode(d, gk, "nmos"), many=True)
+        pick("sink_base", f"sink from the base on the sinks' gate (NMOS, gate on {gk}, drain on {base})",
+             lambda d: d.kind == "nmos" and d.g == gk and d.d == base, many=True, optional=True)
+    else:
+        roles.devices["sink_diode"] = roles.devices["sink_base"] = []
+    pick("ib", f"bias of Mf's gate (PMOS, drain on {gf})",
          lambda d: d.kind == "pmos" and d.d == gf and d.s == "vin", many=True)
-    pick("c0", f"C0 (capacitor from {gf} to vss)",
-         lambda d: d.kind == "capacitor" and between(d, gf, "vss"), many=True)
+    pick("c0", f"C0 (capacitor from {base} to vss)",
+         lambda d: d.kind == "capacitor" and between(d, base, "vss"), many=True)
+
+    # Mf's DC current can come back to the gate through a mirror of its replica
+    replica = roles.devices["replica"]
+    if len({device.d for device in replica}) > 1:
+        raise LoopModelError(f"replicas of Mf end on several nets: {', '.join(sorted({d.d for d in replica}))}")
+    if replica:
+        fp = replica[0].d
+        pick("replica_diode", f"diode of the replica's mirror (PMOS, gate and drain on {fp})",
+             lambda d: diode(d, fp, "pmos"), many=True)
+        pick("replica_out", f"replica's mirror output (PMOS, gate on {fp}, drain on gate)",
+             mirror_output(fp, "pmos", "gate"), many=True)
+        nets["replica"] = fp
+    else:
+        roles.devices["replica_diode"] = roles.devices["replica_out"] = []
 
     # CHARGE PATH
     # Other capacitors on vsense (a rate detector, say) end on nets outside the model and count
@@ -250,30 +324,89 @@ def find_roles(devices):
     mc1 = pick("mc1", "Mc1 (NMOS, gate on ea)", lambda d: d.kind == "nmos" and d.g == "ea")[0]
     pick("rc1", f"Mc1's degeneration (resistor from {mc1.s} to vss)",
          lambda d: d.kind == "resistor" and between(d, mc1.s, "vss"), many=True, optional=mc1.s == "vss")
-    pick("mc2", f"Mc2 (PMOS diode on {mc1.d})",
-         lambda d: d.kind == "pmos" and d.d == mc1.d and d.g == mc1.d, many=True)
+    pick("mc2", f"Mc2 (PMOS diode on {mc1.d})", lambda d: diode(d, mc1.d, "pmos"), many=True)
     mc3 = pick("mc3", f"Mc3 (PMOS, gate on {mc1.d}, drain on the pass gate or on a pair steering into it)",
                lambda d: d.kind == "pmos" and d.g == mc1.d and feeds_gate(d), many=True)
     if len({device.d for device in mc3}) != 1:
         raise LoopModelError(f"Mc3 devices end on several nets: {', '.join(sorted({d.d for d in mc3}))}")
     steer("main", mc3[0].d)
+    nets["mirror"] = mc1.d
+
+    # FAST PAIR
+    # A second pair on vsense and vref whose sense half is mirrored onto the gate by a PMOS
+    # mirror, and whose reference half comes back through a PMOS and then an NMOS mirror.
+    def fast_sense_input(device):
+        return (device.kind == "nmos" and device.g == "vsense"
+                and any(diode(other, device.d, "pmos") for other in devices)
+                and any(mirror_output(device.d, "pmos", "gate")(other) for other in devices))
+
+    fast_plus = pick("fast_plus", "fast pair's sense input (NMOS, gate on vsense, drain on a PMOS diode mirrored "
+                     "onto the gate)", fast_sense_input, many=True, optional=True)
+    if fast_plus:
+        if len({device.s for device in fast_plus} | {device.d for device in fast_plus}) != 2:
+            raise LoopModelError("fast pair's sense inputs do not share one source and one drain")
+        tail, plus = fast_plus[0].s, fast_plus[0].d
+        minus_inputs = pick("fast_minus", f"fast pair's reference input (NMOS, gate on vref, source on {tail})",
+                            lambda d: d.kind == "nmos" and d.g == "vref" and d.s == tail, many=True)
+        if len({device.d for device in minus_inputs}) != 1:
+            raise LoopModelError("fast pair's reference inputs end on several nets")
+        minus = minus_inputs[0].d
+        pick("fast_plus_diode", f"fast pair's PMOS diode on {plus}", lambda d: diode(d, plus, "pmos"), many=True)
+        pick("fast_plus_out", f"fast pair's PMOS mirror output (gate on {plus}, drain on gate)",
+             mirror_output(plus, "pmos", "gate"), many=True)
+        pick("fast_minus_diode", f"fast pair's PMOS diode on {minus}", lambda d: diode(d, minus, "pmos"), many=True)
+        turn = pick("fast_minus_turn", f"fast pair's PMOS mirror output (gate on {minus})",
+                    lambda d: d.kind == "pmos" and d.g == minus and d.d not in (minus, "gate"), many=True)
+        if len({device.d for device in turn}) != 1:
+            raise LoopModelError(f"fast pair's mirror outputs from {minus} end on several nets")
+        down = turn[0].d
+        pick("fast_minus_nmos_diode", f"fast pair's NMOS diode on {down}", lambda d: diode(d, down, "nmos"),
+             many=True)
+        pick("fast_minus_out", f"fast pair's NMOS mirror output (gate on {down}, drain on gate)",
+             mirror_output(down, "nmos", "gate"), many=True)
+        pick("fast_tail", f"fast pair's tail (drain on {tail})",
+             lambda d: is_mos(d) and d.d == tail and d.s == "vss", many=True)
+        nets.update(fast_tail=tail, fast_plus=plus, fast_minus=minus, fast_down=down)
+    else:
+        for role in ("fast_minus", "fast_plus_diode", "fast_plus_out", "fast_minus_diode", "fast_minus_turn",
+                     "fast_minus_nmos_diode", "fast_minus_out", "fast_tail"):
+            roles.devices[role] = []
+    fast = set(fast_plus) | set(roles.devices["fast_minus"])
 
     # AMPLIFIER
     inputs = pick("inputs", "amplifier input (NMOS, gate on vsense)",
-                  lambda d: d.kind == "nmos" and d.g == "vsense", many=True)
+                  lambda d: d.kind == "nmos" and d.g == "vsense" and d not in fast, many=True)
     references = pick("references", "amplifier reference input (NMOS, gate on vref)",
-                      lambda d: d.kind == "nmos" and d.g == "vref", many=True)
+                      lambda d: d.kind == "nmos" and d.g == "vref" and d not in fast, many=True)
     tails = {device.s for device in inputs} | {device.s for device in references}
     if len({device.s for device in inputs}) != 1 or len({device.s for device in references}) != 1:
         raise LoopModelError("amplifier inputs do not share one source net a side")
     pick("rt", "tail resistor between the input pair's sources",
          lambda d: d.kind == "resistor" and set(d.nets) == tails, many=True, optional=len(tails) == 1)
-    mirror = pick("mirror", "mirror output (NMOS, drain on ea)", lambda d: d.kind == "nmos" and d.d == "ea")
+
+    # The mirror output on ea may sit under a cascode
+    top = pick("mirror", "mirror output (NMOS, drain on ea)", lambda d: d.kind == "nmos" and d.d == "ea")[0]
+    if top.s == "vss":
+        mirror = [top]
+        roles.devices["mirror_cascode"] = []
+    else:
+        roles.devices["mirror_cascode"] = [top]
+        mirror = pick("mirror", f"mirror output under the cascode (NMOS, drain on {top.s})",
+                      lambda d: d.kind == "nmos" and d.d == top.s and d.g != d.d)
     pick("mirror_diode", f"mirror diode (NMOS, gate and drain on {mirror[0].g})",
-         lambda d: d.kind == "nmos" and d.d == mirror[0].g and d.g == mirror[0].g, many=True)
-    pick("cascode", "folded cascode (PMOS, drain on ea)", lambda d: d.kind == "pmos" and d.d == "ea", many=True)
+         lambda d: diode(d, mirror[0].g, "nmos"), many=True)
+    cascode = pick("cascode", "folded cascode (PMOS, drain on ea)", lambda d: d.kind == "pmos" and d.d == "ea",
+                   many=True)
+    fold = {device.s for device in cascode}
+    if len(fold) != 1:
+        raise LoopModelError(f"folded cascodes on ea come from several nets: {', '.join(sorted(fold))}")
+    pick("fold", f"cascodes sharing the fold {next(iter(fold))} (PMOS, source on it)",
+         lambda d: d.kind == "pmos" and d.s in fold, many=True)
 
-    roles.nets = {"ea": "ea", "rf": rf, "gate": "gate", "gb": gb, "gf": gf, "vout": "vout", "sense": "vsense",
-                  "mbg": mbg}
+    nets.update(rf=rf, gb=gb, gf=gf, base=base, mbg=mbg)
+    if gx is not None:
+        nets["gx"] = gx
+    if gk is not None:
+        nets["gk"] = gk
+    roles.nets = nets
     return roles
-

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ldopy.extract import bench_margins, current_share, extract, lump, read_corners, read_printed
-from ldopy.loopmodel import FREQUENCIES, LoopModelError, loop_margins, probe_runs
+from ldopy.extract import bench_margins, current_share, extract, load_label, lump, read_corners, read_printed
+from ldopy.loopmodel import FREQUENCIES, LoopModelError, discharge_share, loop_margins, probe_runs
 from ldopy.netlist import find_roles, flatten, read_subcircuits
 from synthetic import write_wrdata
 from test_loopmodel import loop, near
@@ -77,13 +77,19 @@ def test_lump_by_hand():
     assert gain_stage.g_m2() == near(p.g_m2, rel=1e-9)
     assert p.R2 == near(1 / (3e-6 + 5e-7), rel=1e-9)
 
-    # amplifier: split tail over R_T, the fold and the mirror each passing half
+    # amplifier: split tail over R_T, half a side; each fold passes its cascode's part of the
+    # fold node (the folding source's g_ds and the input's take the rest), the sense side's
+    # through the mirror
     mirror = 5e-5 / (5e-5 + 1e-7)
-    assert p.g_m1 == near(6e-5 / (1 + (6e-5 + 1e-5 + 1e-7) * 120e3 / 2) * (1 + mirror) / 2, rel=1e-9)
+    reference_fold = 1.01e-4 / (1.01e-4 + 1e-6 + 1e-6)
+    sense_fold = 1.01e-4 / (1.01e-4 + 1e-6 + 1e-7)
+    assert p.g_m1 == near(6e-5 / (1 + (6e-5 + 1e-5 + 1e-7) * 120e3 / 2) * (reference_fold + sense_fold * mirror) / 2,
+                          rel=1e-9)
 
     # discharge path
     assert p.Cc1 == near(3.6e-12) and p.Cc2 == near(24e-12) and p.Rf == near(5e3)
-    assert p.C0 == near(0.62e-12, rel=1e-9)        # C0 and Mf's C_GS
+    assert p.C0 == near(0.6e-12, rel=1e-9)
+    assert p.C_gsf == near(20e-15, rel=1e-9)       # Mf's C_GS, from its gate on the base to gb
     assert p.g_mf == 3e-4 and p.g_mbf == 5e-5 and p.g_dsf == 6e-6
     assert p.g_is == near(1.5e-6, rel=1e-9)
     assert p.a_f == near(2e-4 / (4e-6 + 2e-4 + 1e-6), rel=1e-9)
@@ -206,10 +212,13 @@ def test_extract_refuses_bad_corner_and_load(tmp_path):
         extract("typ", -1e-3, tmp_path, pdk_root="/nonexistent")
 
 
-# ONE OPERATING POINT ON THE REGULATOR (ngspice, about 2 s)
+# OPERATING POINTS ON THE REGULATOR (ngspice, about 2 s each)
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs ngspice and PDK_ROOT")
+NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                                   reason="needs ngspice and PDK_ROOT")
+
+
+@NEEDS_NGSPICE
 def test_extraction_at_typ_no_load(tmp_path):
     found = extract("typ", 0.0, tmp_path)
     assert found.method == "op"
@@ -220,3 +229,116 @@ def test_extraction_at_typ_no_load(tmp_path):
     assert found.current_shares == {}
     margin = loop_margins(found.parameters).phase_margin_deg
     assert 30 < margin < 70
+
+
+@NEEDS_NGSPICE
+def test_schedules_follow_the_load_at_typ(tmp_path):
+    # The pass replica turns the dump on and the fast pair's tail down: at no load Mf takes most
+    # of gb's conductance, at 20 mA under a fifth, and the fast pair keeps under 40 % of its gm.
+    light, full = (extract("typ", load, tmp_path / load_label(load)).parameters for load in (0.0, 20e-3))
+    assert discharge_share(light) > 0.8 and discharge_share(full) < 0.2
+    assert full.g_md > 10 * light.g_md
+    assert full.g_fp + full.g_fn < 0.4 * (light.g_fp + light.g_fn)
+    assert full.g_mf == near(light.g_mf, rel=0.2)      # Mf keeps its bias
+    assert 30 < loop_margins(full).phase_margin_deg < 70
+
+
+CORE = {
+    # amplifier: the reference fold feeds ea and a second output, the mirror sits under a cascode
+    "xea.xmis": dict(gm=4e-5, gmb=1e-5, gds=1e-7),
+    "xea.xmir": dict(gm=4e-5, gmb=1e-5, gds=1e-7),
+    "xea.xmmd": dict(gm=3e-4, gds=1e-6),
+    # gain stage
+    "xgain.xmc1": dict(gm=2e-5, gmb=6e-6, gds=1e-7),
+    "xgain.xrc1": dict(r_ac=3e4),
+    "xgain.xmc2": dict(gm=4e-5, gds=4e-8, cgs=40e-15),
+    "xgain.xmc3": dict(gm=1.6e-4, cgs=40e-15),
+    # fast pair
+    "xgain.xmgp": dict(gm=8e-5, gmb=1e-5, gds=2e-6, cgs=10e-15, cgd=2e-15),
+    "xgain.xmgm": dict(gm=8e-5, gmb=1e-5, gds=2e-6),
+    "xgain.xmtg": dict(gds=1e-6, cjd=5e-15),
+    "xgain.xmpg": dict(gm=5e-5, gds=1e-6, cgs=30e-15),
+    "xgain.xmpgo": dict(gm=6e-5, cgs=30e-15),
+    "xgain.xmpm": dict(gm=5e-5, gds=1e-6, cgs=20e-15),
+    "xgain.xmpmo": dict(gm=5e-5, gds=1e-6, cgs=20e-15),
+    "xgain.xmnm": dict(gm=4e-5, gds=1e-6, cgs=10e-15),
+    "xgain.xmnmo": dict(gm=4.8e-5, cgs=10e-15),
+    # discharge path
+    "xdis.xcc1": dict(capacitance=10e-12),
+    "xdis.xc0": dict(capacitance=5e-12),
+    "xdis.xmf": dict(gm=3e-4, gmb=6e-5, gds=3e-6, cgs=80e-15),
+    "xdis.xmd": dict(gm=6e-4, gmb=1.2e-4, gds=5e-6, cgs=150e-15, cgb=40e-15),
+    "xdis.xmis": dict(gds=2e-6),
+    "xdis.xmk": dict(gm=2e-3, gds=2e-5, cgd=40e-15, cgs=300e-15),
+    "xdis.xmkd": dict(gm=9e-5, gds=1e-6),
+    "xdis.xmkb": dict(gds=1e-8),
+    "xdis.xma": dict(gm=5e-5, gmb=1.3e-5, gds=5e-7),
+    "xdis.xmab": dict(gds=1e-8),
+    "xdis.xmx": dict(gm=9e-5, gmb=2.4e-5, gds=1e-6),
+    "xdis.xmxb": dict(gds=2e-8),
+    "xdis.xmxs": dict(gm=8e-5, gds=1e-7),
+    "xdis.xmfr": dict(gm=5.6e-5, gmb=1.5e-5, gds=4e-7),
+    "xdis.xmpf": dict(gm=3e-5, gds=5e-8, cgs=10e-15),
+    "xdis.xmpfo": dict(gm=2.3e-4, cgs=100e-15),
+    "xdis.xmsf": dict(gm=1e-4, gds=1e-7, cgs=50e-15),
+    "xdis.xmsb": dict(gds=1e-8),
+    "xdis.xmb": dict(gm=5e-5, gds=8e-6),
+}
+
+
+def test_lump_the_redesigned_core_by_hand():
+    devices = flatten(read_subcircuits(CASES / "loop_core.spice"))
+    p, gain_stage, _ = lump(operating_point(devices, CORE), devices, find_roles(devices))
+
+    # amplifier: the reference fold splits between its two cascodes (1.01e-4 each) less the
+    # folding source's and the input's g_ds; the sense fold has one cascode into the mirror
+    reference_fold = 1.01e-4 / (2 * 1.01e-4 + 1e-6 + 1e-7)
+    sense_fold = 1.01e-4 / (1.01e-4 + 1e-6 + 1e-7)
+    mirror = 1e-4 / (3e-4 + 1e-6)
+    assert p.g_m1 == near(4e-5 * (reference_fold + sense_fold * mirror) / 2)
+
+    # gain stage: Mc1 degenerated by 30 kOhm, Mc2's node pole from 80 fF
+    mc1_out = 1e-7 * (1 / 3e4) / (1 / 3e4 + 2e-5 + 6e-6 + 1e-7)
+    mirror_load = 4e-5 + 4e-8 + mc1_out
+    assert gain_stage.Kc == near(1.6e-4 / mirror_load)
+    assert p.tau_m2 == near(80e-15 / mirror_load)
+
+    # fast pair: the tail takes both sources (9.2e-5 each) and its own g_ds, x = 8e-5 / 1.85e-4
+    x = 8e-5 / 1.85e-4
+    half = 8e-5 - 9.2e-5 * x
+    assert p.g_fp == near(6e-5 / (5e-5 + 1e-6 + 2e-6) * half)
+    assert p.g_fn == near(5e-5 / (5e-5 + 1e-6 + 2e-6) * 4.8e-5 / (4e-5 + 1e-6 + 1e-6) * 9.2e-5 * x)
+    assert p.tau_fp == near(62e-15 / 5.3e-5)           # both PMOS gates and the input's C_GD
+    assert p.tau_fm == near(40e-15 / 5.3e-5)
+    assert p.tau_fn == near(20e-15 / 4.2e-5)
+    assert p.tau_ft == near(15e-15 / 1.85e-4)          # the input's C_GS whole and the tail's junction
+    assert p.tau_fz == near(10e-15 / 8e-5)
+    assert p.k_ft == near(9.2e-5 * x / half)
+    assert p.tau_zp == near(2e-15 / half)
+
+    # Mf and the dump, their gate-source capacitances as couplings to gb
+    assert (p.g_mf, p.g_mbf, p.g_dsf) == (3e-4, 6e-5, 3e-6)
+    assert (p.g_md, p.g_mbd, p.g_dsd) == (6e-4, 1.2e-4, 5e-6)
+    assert p.C_gsf == near(80e-15) and p.C_gsd == near(150e-15) and p.C_gx == near(40e-15)
+    assert p.Cc1 == near(10e-12) and p.C0 == near(5e-12)
+    assert p.g_is == near(2e-6 + 2e-5)
+
+    # diodes and their nodes' bias sources
+    assert p.g_df == near(5.05e-5) and p.g_bdf == near(1.3e-5) and p.G_gf == near(1e-8)
+    assert p.g_dx == near(9.1e-5) and p.g_bdx == near(2.4e-5) and p.G_gx == near(2e-8)
+
+    # the base: Mb's g_ds and the base sink's, not the diodes or the replica
+    assert p.R_b == near(1 / (8e-6 + 1e-7))
+    assert p.g_mb == 5e-5
+    assert p.a_f == near(1e-4 / (1e-8 + 1e-4 + 1e-7))
+    assert p.C_gb == near(50e-15 * (1 - p.a_f))
+
+    # replica and its mirror onto the gate
+    assert p.g_mr == 5.6e-5 and p.g_br == near(1.54e-5)
+    assert p.K_r == near(2.3e-4 / (3e-5 + 5e-8 + 4e-7))
+    assert p.tau_r == near(110e-15 / (3e-5 + 5e-8 + 4e-7))
+
+    # the matched sink's gate, lifted with gb through its C_GD
+    assert p.g_mk == 2e-3 and p.g_mkb == 8e-5
+    assert p.G_gk == near(9e-5 + 1e-6 + 1e-8)
+    assert p.C_gk == near(300e-15) and p.C_gdk == near(40e-15)

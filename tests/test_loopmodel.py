@@ -4,8 +4,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from ldopy.loopmodel import (FREQUENCIES, LoopModelError, LoopParameters, closed_loop_poles, loop_gain, loop_margins,
-                             nodal_matrices, probe_runs, scheduled_share, shares, with_schedule)
+from ldopy.loopmodel import (BASE, EA, FREQUENCIES, GATE, GB, GF, GK, NODES, SENSE, VOUT, LoopModelError,
+                             LoopParameters, closed_loop_poles, discharge_share, loop_gain, loop_margins, nodal_matrices,
+                             probe_runs, scheduled_share, shares, with_schedule)
 
 # A quiet loop: the main path alone, every capacitance but C_L at 0, the fast paths idle. The
 # DC gain is g_m1 R1 g_m2 R2 g_mp R_out = 10 x 10 x 10 and the only pole is 1 / (R_out C_L).
@@ -188,7 +189,8 @@ def test_shares_default_to_one_and_are_read_from_a_mapping():
 
 @pytest.mark.parametrize("name, value", [("Cc1", -1e-12), ("g_mp", math.nan), ("R_out", math.inf),
                                          ("R2", 0.0), ("g_m1", True), ("C_L", None), ("s_d", 1.5),
-                                         ("s_g", -0.1), ("s_c", math.nan)])
+                                         ("s_g", -0.1), ("s_c", math.nan), ("K_r", -7.6), ("tau_fp", math.inf),
+                                         ("g_md", "2m")])
 def test_parameters_refuse_bad_values(name, value):
     with pytest.raises(LoopModelError, match=name):
         loop(**{name: value})
@@ -295,7 +297,124 @@ def test_main_and_charge_shares_closed_loop_poles_by_hand(s_g, s_c):
         expected = np.sort_complex(expected[np.abs(expected + 1 / (p.R1 * p.C1)) > 1e-6 / (p.R1 * p.C1)])
     found = closed_loop_poles(p)
     assert len(found) == (4 if s_g == s_c else 5)
-    assert len(nodal_matrices(p)[0]) == (7 if s_g == s_c else 8)
+    assert len(nodal_matrices(p)[0]) == len(NODES) + (s_g != s_c)
     assert np.allclose(found, expected, rtol=1e-6)
 
 
+
+
+# THE REDESIGNED CORE
+# Each case holds some nodes with a fixture and reads the current it injects, (G + s C) v at a
+# held node, against the same circuit solved by hand.
+
+def held(p, f, fixed):
+    """Node voltages with the nodes in fixed held, and the current the fixture injects into every node."""
+    G, C = nodal_matrices(p)
+    matrix = G + s_of(f) * C
+    system = matrix.astype(complex)
+    sources = np.zeros(len(G), complex)
+    for node, value in fixed.items():
+        system[node] = 0
+        system[node, node] = 1
+        sources[node] = value
+    v = np.linalg.solve(system, sources)
+    return v, matrix @ v
+
+
+def into_gate(p, f, fixed):
+    """Current that the paths push into the pass gate, held at 0 with vout."""
+    _, injected = held(p, f, {**fixed, GATE: 0.0, VOUT: 0.0})
+    return -injected[GATE]
+
+
+FAST = dict(g_m1=0.0, g_fp=3e-5, g_fn=4e-5, tau_fp=2e-9, tau_fm=3e-9, tau_fn=1e-9, tau_ft=0.5e-9, tau_fz=0.3e-9,
+            k_ft=0.9, tau_zp=0.4e-9)
+
+
+def test_fast_pair_into_the_gate_by_hand():
+    # the tail row y = v(tail) / x = (1 + s tau_fz) / (1 + s tau_ft) v(sense); the sense half
+    # g_fp [(1 + k) - k y - s tau_zp] / (1 + s tau_fp), the reference half g_fn y / (1 + s tau_fm)(1 + s tau_fn)
+    p = loop(**FAST)
+    for f in (1e3, 3e7, 1e8, 4e8):
+        s = s_of(f)
+        y = (1 + s * p.tau_fz) / (1 + s * p.tau_ft)
+        plus = p.g_fp * ((1 + p.k_ft) - p.k_ft * y - s * p.tau_zp) / (1 + s * p.tau_fp)
+        minus = p.g_fn * y / ((1 + s * p.tau_fm) * (1 + s * p.tau_fn))
+        assert into_gate(p, f, {SENSE: 1.0}) == near(plus + minus, rel=1e-9)
+    # both halves add at low frequency, as a swapped mirror would not
+    assert into_gate(p, 1e-3, {SENSE: 1.0}).real == near(7e-5, rel=1e-9)
+
+
+def test_fast_pair_adds_its_gain_to_the_loop():
+    # the main path off: T(0) = (g_fp + g_fn) R2 g_mp R_out
+    p = loop(**FAST)
+    assert loop_gain([1e-3], p)[0] == near(7e-5 * p.R2 * p.g_mp * p.R_out, rel=1e-6)
+
+
+def test_gain_stage_mirror_pole():
+    # Mc3's current is g_m2 s_g v(ea) / (1 + s tau_m2): down 3 dB and 45 degrees at 1 / (2 pi tau_m2)
+    p = loop(tau_m2=5e-9, s_g=0.5, s_c=0.5)
+    current = into_gate(p, 1 / (2 * math.pi * p.tau_m2), {EA: 1.0, SENSE: 0.0})
+    assert abs(current) == near(0.5 * p.g_m2 / math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(current)) == near(-45.0, rel=1e-9)
+
+
+CORE = dict(g_m1=0.0, g_mf=3e-4, g_mbf=6e-5, g_dsf=0.0, g_md=6e-4, g_mbd=1.2e-4, g_dsd=5e-6, g_df=5e-5, g_bdf=1.3e-5,
+            g_dx=9e-5, g_bdx=2.4e-5, g_mb=5e-5, a_f=0.95, R_b=1e5, g_is=2e-5)
+
+
+def test_gb_conductance_with_the_dump_and_gate_diodes_at_low_frequency():
+    # The base falls by B = g_mb a_f R_b per volt on gb, and each diode at a fixed current lifts
+    # its gate by (1 + g_bd / g_d) times the base: G = g_is + g_mf (1 + (1 + eta_f) B) + g_mbf
+    # + g_md (1 + (1 + eta_x) B) + g_mbd + g_dsd. A body term of the wrong sign gives (1 - eta).
+    p = loop(**CORE)
+    boost = p.g_mb * p.a_f * p.R_b
+    mf = p.g_mf * (1 + (1 + p.g_bdf / p.g_df) * boost) + p.g_mbf
+    dump = p.g_md * (1 + (1 + p.g_bdx / p.g_dx) * boost) + p.g_mbd + p.g_dsd
+    fixed = {GB: 1.0, SENSE: 0.0, GATE: 0.0, VOUT: 0.0}
+    v, injected = held(p, 1e-3, fixed)
+    assert injected[GB].real == near(p.g_is + mf + dump, rel=1e-9)
+    assert v[BASE].real == near(-boost, rel=1e-9)
+    # only Mf's part reaches the gate
+    assert into_gate(p, 1e-3, {GB: 1.0, SENSE: 0.0}).real == near(mf, rel=1e-9)
+
+
+def test_discharge_share_by_hand_and_swapped():
+    p = loop(**CORE)
+    share = (3e-4 + 6e-5) / (3e-4 + 6e-5 + 6e-4 + 1.2e-4)
+    assert discharge_share(p) == near(share)
+    swapped = replace(p, g_mf=p.g_md, g_mbf=p.g_mbd, g_md=p.g_mf, g_mbd=p.g_mbf)
+    assert discharge_share(swapped) == near(1 - share)
+    assert discharge_share(replace(p, s_d=0.5)) == near(share / 2)
+    assert discharge_share(loop(g_mf=0.0)) == 0.0
+
+
+def test_replica_returns_its_current_through_the_mirror():
+    # With gf at 1 V and the base at 0.3 V, the replica carries g_mr (1 - 0.3) - g_br 0.3, which
+    # reaches the gate K_r times behind the pole tau_r, beside Mf's own g_mf from the gate.
+    p = loop(g_m1=0.0, g_df=5e-5, g_mr=5.6e-5, g_br=1.5e-5, K_r=7.6, tau_r=4e-9)
+    f = 1 / (2 * math.pi * p.tau_r)
+    replica = p.K_r * (p.g_mr * 0.7 - p.g_br * 0.3) / (1 + 1j)
+    current = into_gate(p, f, {GF: 1.0, BASE: 0.3, GB: 0.0, SENSE: 0.0})
+    assert current == near(replica - p.g_mf, rel=1e-9)
+    # the replica's current enters the base
+    _, injected = held(p, 1e-3, {GF: 1.0, BASE: 0.3, GB: 0.0, SENSE: 0.0, GATE: 0.0, VOUT: 0.0})
+    diode = p.g_df * 0.7
+    assert injected[BASE].real == near(0.3 / p.R_b - diode - (p.g_mr * 0.7 - p.g_br * 0.3), rel=1e-9)
+
+
+def test_sinks_gate_follows_gb_through_c_gd():
+    # v(gk) = s C_gdk / (G_gk + s (C_gk + C_gdk)) per volt on gb, so the sinks add
+    # g_mk v(gk) + s C_gdk (1 - v(gk)) to gb, and the sink from the base draws g_mkb v(gk) from it
+    p = loop(g_m1=0.0, g_mk=2e-3, g_mkb=8e-5, G_gk=9e-5, C_gk=3e-13, C_gdk=4e-14)
+    for f in (1e6, 5e7, 3e8):
+        s = s_of(f)
+        gk = s * p.C_gdk / (p.G_gk + s * (p.C_gk + p.C_gdk))
+        v, injected = held(p, f, {GB: 1.0, BASE: 0.0, SENSE: 0.0, GATE: 0.0, VOUT: 0.0})
+        assert v[GK] == near(gk, rel=1e-9)
+        mf = p.g_mf + p.g_mbf + p.g_dsf
+        assert injected[GB] == near(p.g_is + mf + p.g_mk * gk + s * p.C_gdk * (1 - gk), rel=1e-9)
+        assert injected[BASE] == near(p.g_mb * p.a_f + p.g_mkb * gk, rel=1e-9)
+    # with G_gk at 0 the gate is AC ground, as for a sink on a bias line
+    _, injected = held(replace(p, G_gk=0.0), 5e7, {GB: 1.0, BASE: 0.0, SENSE: 0.0, GATE: 0.0, VOUT: 0.0})
+    assert injected[GB] == near(p.g_is + p.g_mf + s_of(5e7) * p.C_gdk, rel=1e-9)

@@ -22,8 +22,10 @@ def test_reader_flattens_includes_continuations_and_comments():
 
 def test_roles_by_connectivity():
     roles = find_roles(flatten(read_subcircuits(TOP)))
+    # Mb drives Mf's gate itself, so the gate is the base
     assert roles.nets == {"ea": "ea", "rf": "xgain.rf", "gate": "gate", "gb": "xdis.gb", "gf": "xdis.gf",
-                          "vout": "vout", "sense": "vsense", "mbg": "xdis.mbg"}
+                          "base": "xdis.gf", "vout": "vout", "sense": "vsense", "mbg": "xdis.mbg",
+                          "mirror": "xgain.c2"}
     found = {role: [str(device) for device in devices] for role, devices in roles.devices.items()}
     assert found["pass"] == ["xpass.xmp"]
     assert found["mf"] == ["xdis.xmf"]
@@ -38,10 +40,49 @@ def test_roles_by_connectivity():
 def test_the_project_regulator_has_every_role():
     devices = flatten(read_subcircuits())
     roles = find_roles(devices)
-    assert [str(device) for device in roles.devices["pass"]] == ["xpass.xmp"]
-    assert [str(device) for device in roles.devices["cc1"]] == ["xdis.xcc1"]
-    # every path is wired straight to the gate today
+    found = {role: [str(device) for device in devices] for role, devices in roles.devices.items()}
+    assert found["pass"] == ["xpass.xmp"]
+    assert found["cc1"] == ["xdis.xcc1"]
+    assert found["mf"] == ["xdis.xmf"] and found["dump"] == ["xdis.xmd"]
+    assert found["gate_diode"] == ["xdis.xma"] and found["dump_diode"] == ["xdis.xmx"]
+    assert found["replica"] == ["xdis.xmfr"] and found["replica_out"] == ["xdis.xmpfo"]
+    assert found["fast_plus"] == ["xgain.xmgp"] and found["fast_minus"] == ["xgain.xmgm"]
+    assert found["inputs"] == ["xea.xmis1", "xea.xmis2"] and found["mirror"] == ["xea.xmmo"]
+    assert len(found["mc3"]) == 4
+    assert {roles.nets[node] for node in ("gf", "gx", "base", "gk")} == {"xdis.ca", "xdis.cx", "xdis.vbase",
+                                                                          "xdis.kx"}
+    # every path is wired straight to the gate; Mf and the dump share gb, which is no steering pair
     assert steering_pairs(devices) == {} and roles.steering == {}
+
+
+def test_roles_of_the_redesigned_core():
+    roles = find_roles(flatten(read_subcircuits(CASES / "loop_core.spice")))
+    assert roles.nets == {"ea": "ea", "rf": "xgain.rf", "gate": "gate", "vout": "vout", "sense": "vsense",
+                          "gb": "xdis.gb", "gf": "xdis.ca", "gx": "xdis.cx", "gk": "xdis.kx", "base": "xdis.vbase",
+                          "mbg": "xdis.mbg", "mirror": "xgain.c2", "replica": "xdis.fp", "fast_tail": "xgain.tg",
+                          "fast_plus": "xgain.gp", "fast_minus": "xgain.gm", "fast_down": "xgain.gn"}
+    found = {role: [str(device) for device in devices] for role, devices in roles.devices.items()}
+    assert found["mf"] == ["xdis.xmf"] and found["dump"] == ["xdis.xmd"]
+    assert found["is"] == ["xdis.xmis", "xdis.xmk"] and found["sink_diode"] == ["xdis.xmkd"]
+    assert found["sink_base"] == ["xdis.xmxs"] and found["mb"] == ["xdis.xmb"] and found["ib"] == ["xdis.xmab"]
+    assert found["gate_diode"] == ["xdis.xma"] and found["dump_diode"] == ["xdis.xmx"]
+    assert found["replica"] == ["xdis.xmfr"] and found["replica_diode"] == ["xdis.xmpf"]
+    assert found["replica_out"] == ["xdis.xmpfo"]
+    assert found["fast_plus"] == ["xgain.xmgp"] and found["fast_minus"] == ["xgain.xmgm"]
+    assert found["fast_plus_diode"] == ["xgain.xmpg"] and found["fast_plus_out"] == ["xgain.xmpgo"]
+    assert found["fast_minus_diode"] == ["xgain.xmpm"] and found["fast_minus_turn"] == ["xgain.xmpmo"]
+    assert found["fast_minus_nmos_diode"] == ["xgain.xmnm"] and found["fast_minus_out"] == ["xgain.xmnmo"]
+    assert found["fast_tail"] == ["xgain.xmtg"]
+    # the fast pair's sense input is not an amplifier input, and the mirror sits under its cascode
+    assert found["inputs"] == ["xea.xmis"] and found["references"] == ["xea.xmir"]
+    assert found["mirror_cascode"] == ["xea.xnmo"] and found["mirror"] == ["xea.xmmo"]
+    assert found["cascode"] == ["xea.xmcr"] and found["fold"] == ["xea.xmcr", "xea.xmce"]
+    assert roles.steering == {}
+
+
+def test_dump_gate_off_the_base_is_refused():
+    with pytest.raises(LoopModelError, match="no diode setting the dump's gate"):
+        find_roles(flatten(read_subcircuits(CASES / "loop_core_dump_diode.spice")))
 
 
 def test_roles_behind_steering_pairs():
