@@ -21,7 +21,8 @@ save @n.xdut.xdis.xmxs.nsg13_hv_nmos[gds] @n.xdut.xdis.xmab.nsg13_hv_pmos[gds] @
 save @n.xdut.xdis.xmis1.nsg13_hv_nmos[vds] @n.xdut.xdis.xmis1.nsg13_hv_nmos[vdss]
 save @n.xdut.xdis.xmf.nsg13_hv_nmos[vds] @n.xdut.xdis.xmf.nsg13_hv_nmos[vdss]
 save @n.xdut.xdis.xmf.nsg13_hv_nmos[ids] @n.xdut.xdis.xmd.nsg13_hv_nmos[ids]
-tran 200n 80u 0 200n
+* Steps of at most 50 ns through the supply ramp, as in the dc bench.
+tran 50n 80u 0 50n
 
 * DERIVED QUANTITIES
 * PSP reports vds and vdss as positive magnitudes for either type. Mb's load is vbase, the common

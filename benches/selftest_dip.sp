@@ -5,6 +5,11 @@ Self-test against a short deep dip that it must count
 * The sequencer with 4 settle, 16 load and 16 idle cycles (the product's RTL with shorter counts).
 .model bist_sequencer_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/bist_sequencer_short.vvp"] delay=100p)
 
+* SOLVER
+* KLU, as in the selftest bench, whose cold corners Sparse 1.3 slowed twofold; at typ this case
+* then took 278 s of one core instead of 312 s, with the same count.
+.options klu
+
 .param vref=1.2 period=100n
 .param t_clock=2.5u t_reset=3u t_start=3.42u
 .include tester.inc

@@ -10,7 +10,8 @@ Vr ref 0 {vref}
 Rref ref vref 10k
 
 * TESTER CLOCK AND CONTROLS, 1.2 V DOMAIN
-* The clock starts once the supply is up; reset is released and start pulsed for 200 ns after it.
+* The clock starts at t_clock, after the supply is up (and, in the self-test bench, the output has
+* settled); reset is released and start pulsed for 200 ns after it.
 Vclk clk_source 0 pulse(0 1.2 {t_clock + period/2 - 1n} 2n 2n {period/2 - 2n} {period})
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} 1.2)

@@ -3,8 +3,8 @@
 .param vref=1.2
 
 * SUPPLY AND REFERENCE
-* VIN rises to 1.3 V, where the regulator is in dropout at 20 mA, then steps to 3.3 V in 1 us.
-Vsup sup 0 pwl(0 0 5u 1.3 40u 1.3 41u 3.3)
+* VIN rises to 1.3 V, where the regulator is in dropout at 20 mA, then steps to the corner's supply (3.3 V at typ) in 1 us.
+Vsup sup 0 pwl(0 0 5u 1.3 40u 1.3 41u {vdd})
 Rsup sup vin 0.5
 Vr ref 0 {vref}
 Rref ref vref 10k
