@@ -39,7 +39,7 @@ Findings on the plan
      - costs sort yield
      - The selftest bench prints the deviation and the DC error in test mode beside the count.
      - ``selftest`` bench
-     - W2: under the test load the output fell 246 mV and rose 276 mV at typ (215 to 360 mV under, 271 to 372 mV over at slow_hot, slow_cold and fast_hot), with the output 6.8 mV low at typ and -15.3 to +8.6 mV off 1.2 V elsewhere just before load_en; counts 51, 58, 64 and 38, pass 0. fast_cold did not finish within 60 minutes. The test-mode shift figure is not clean (see the open items). Mismatch samples of the self-test have not run.
+     - W2: under the test load the output fell 246 mV and rose 276 mV at typ (215 to 360 mV under, 271 to 372 mV over at slow_hot, slow_cold and fast_hot), with the output 6.8 mV low at typ and -15.3 to +8.6 mV off 1.2 V elsewhere just before load_en; counts 51, 58, 64 and 38, pass 0. fast_cold did not finish within 60 minutes. With the sequence started after the output has settled (failure notes, Where the self-test bench's time goes), a single typ run reads 1.1 mV low just before load_en, 248 mV under and 276 mV over, count 51, and a test-mode shift of 0.20 mV. Mismatch samples of the self-test have not run.
    * - DR4
      - An RC-shaped test load has a peak slope of 2.2 I over its 10 to 90 % time, and its reference
        drew from vref behind 10 kOhm.
@@ -132,8 +132,8 @@ Second review of the plan
      - fixed
      - The divider draws about 10 uA, and MIM capacitors across its sections in the same 1:3 ratio
        keep its bandwidth and absorb the latch kickback.
-     - ``window`` bench; the selftest bench's test-mode shift figure is still mixed with the
-       output's start-up settling (open items)
+     - ``window`` bench; the selftest bench's test-mode shift, now taken after the start-up has
+       settled: 0.20 mV at typ (failure notes, Where the self-test bench's time goes)
    * - R3
      - The assist was said to be unneeded because the bleed discharges 100 pF at 100 mV/us, and to
        pull the output far too low after a 20 to 0 mA step.

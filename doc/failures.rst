@@ -154,7 +154,43 @@ points at the project's reltol of 1e-4, and with the latches, the level shifters
 switching the bench takes about 600 points a clock cycle over 480 cycles. At reltol 1e-3 it was
 twice as fast but stopped with 'timestep too small' on a ladder tap during the load step, and the
 cosimulation reported time going backwards, so the bench keeps 1e-4; the run's time limit is
-raised with patience = 2 instead, and the architecture's 300 s budget for the bench stays open.
+raised with patience = 2 instead, and the architecture's 300 s budget for the bench stays open
+(next entry).
+
+Where the self-test bench's time goes
+-------------------------------------
+
+A typ run took 2,230 s of one core: 222,000 accepted and 81,000 rejected time points, 2.25 ms per
+Newton iteration, 80 % of it in about 265 PSP evaluations. A cycle takes about 215 points with only
+the clock running and 545 in test mode, at 3 to 100 ps through each clock edge in the level
+shifter, the latches' clock buffer, their regeneration and the SR latch. The steps are set by the
+truncation-error floor of the small devices, trtol times reltol times chgtol: with XSPICE devices
+ngspice cuts trtol from 7 to 1, so the floor sits 70 times under ngspice's default. 10 fF on the
+internal nodes of the latch and the level shifter changed the points by under 3 % (with xtrtol=7),
+so no near-zero-capacitance node sets them. ``set xtrtol=7`` halves the points, and chgtol 1e-12 on top cuts them to a fifth of
+that, but all seven whole runs with xtrtol=7 stopped with 'timestep too small' (12.25 to 37.6 us),
+each where a 0.4 to 5 ns step lands on the clock level shifter's cross-coupled pair as it snaps
+over; resumed from that point with trtol=1 the run goes through. The bench therefore keeps the
+project's tolerances and takes only what leaves its figures alone: KLU instead of Sparse 1.3, which
+from the unpowered operating point kept a pivot order with 13,800 fill-in entries at -40 C against
+3,100 at typ and took 1.7 instead of 0.19 ms a factorisation (half of each cold run; KLU: 4,900 and
+0.26 ms), a clock that starts 1.1 us before test_en instead of 1.9 us, and a stop 0.25 us after
+done. A 50 ns maximum step, with KLU, stopped the slow_cold run on its third clock edge.
+
+The test-mode shift read 43 mV because at 10 us the output was still 62 mV under its final value
+(it settles with a time constant of 2.5 to 6 us over the corners). The sequence now starts at 41 us,
+and the shift compares 1 us before test_en with 1 us before load_en.
+
+Runs on the first circuit (24 December 2026): ngspice by hand on the deck that ``signoff sim``
+writes, user CPU from ``time``, at most two at a time on the 8-core machine while other work shared
+it. The old bench with KLU and a 50 ns maximum step gave the same figures at typ (count 51, 246.1 and 276.2 mV, DC error
+-6.83 against -6.85 mV). The new bench: typ 1,812 s (old bench 2,233 s), count 51, 248.0 and
+276.2 mV, DC error -1.1 mV, shift 0.20 mV; slow_cold 1,634 s (60 minutes in W2), count 60, 218.9
+and 270.4 mV, shift 0.42 mV; fast_cold 2,124 s (over 60 minutes in W2), count 45, 255.0 and 261.6 mV, shift 0.11 mV. A run is
+still five to seven times the 300 s budget,
+and five of them make about 150 CPU minutes, so CI's budget is not met either and patience = 2
+stays. Meeting it needs about 70 points a cycle, which ngspice got to only with the looser steps
+that fail on the level shifter's snap.
 
 The assist pulls the output far below after a release
 -----------------------------------------------------

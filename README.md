@@ -43,43 +43,49 @@ with a pass bit.
 
 ## Results
 
-From the whole run W2, `signoff run signoff/ldo.toml` on 24 December 2026 (started 05:51 UTC), on
-the circuit of this commit: every block as a schematic, no mismatch unless the row says so, five
-corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
-fast_hot ff 3.6 V at -40 and 125 C). The verdict was SIGNOFF OPEN: every failure below stands in
-`signoff/pending`. The last whole run, W3 (`.ci/run` on a clean clone of commit 7ed3925, from
-07:00 to 08:14 UTC the same day), printed the same figure for every row, except that its fast_cold
-self-test finished within its time limit (count 45, pass 0); the table gives that too.
+From the whole run W4, `signoff run signoff/ldo.toml` on a clean clone of commit 7bf99b7 on
+24 December 2026 (17:00 to 18:09 UTC, 8 cores shared with other work, 305 CPU minutes): every
+block as a schematic, no mismatch unless the row says so, five corners (typ tt 3.3 V 27 C;
+slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and
+125 C). The verdict was SIGNOFF FAIL only because the open items had not yet been rewritten for this
+circuit; every failure now stands in `signoff/pending`. The circuit of this commit is W4's, and its
+benches differ in the self-test's start-up and solver, the VIN step's target and the discharge_op
+bench's step size. The figures of the vin_step and discharge_op rows at the cold corners come from
+single `signoff sim` runs of 18:15 UTC.
 
-| row | limit | W2 (and W3): worst, where | status |
+| row | limit | W4: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 503 mV at fast_cold (374 at typ), both after the release while the assist pulls; 298 to 434 mV on the rising edges | open |
-| step_overshoot | 80 mV | 446 mV at slow_hot (380 at typ) | open |
-| step_recovery (stretch) | 10 us | 10.2 us at typ; not back within 12 mV at slow_hot, slow_cold, fast_hot | open |
-| phase_margin, 0 to 20 mA | 45 deg | 43.8 deg at slow_cold (45.7 at typ) | open |
-| startup_output | +-2 % | 1.03 % at slow_hot | met |
+| step_undershoot | 80 mV | 72.9 mV at typ; 88 to 113 mV at the other corners (was 374 to 503) | met at typ, open |
+| step_overshoot | 80 mV | 64.9 mV at typ; 73 to 105 mV at the other corners | met at typ, open |
+| step_recovery (stretch) | 10 us | 1.3 to 2.0 us; not back within 12 mV at fast_cold | open |
+| phase_margin, 0 to 20 mA | 45 deg | 45.1 deg at typ (0 mA), 55.6 at fast_hot, 44.4 at fast_cold, 35.0 at slow_cold; unreadable at slow_hot | met at typ, open |
+| startup_output | +-2 % | -0.15 % at slow_hot | met |
 | startup_bias | 1 uA | 3.81 uA at slow_cold | met |
-| dropout, slow_hot | 300 mV | 250 mV | met |
-| quiescent_current, typ | 140 uA | 111 uA | met |
-| dc_output, 1.65 and 3.6 V | +-2 % | 1.27 % at fast_hot, 1.65 V | met |
-| dc_output_mismatch, 3 sigma of 30 | +-2 % | 15.8 % at slow_hot | open |
-| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
-| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
-| selftest_typ | pass 1 | pass 0, count 51; output 246 mV under and 276 mV over under the test load | open |
-| selftest | pass 1 | pass 0 at typ, slow_hot, slow_cold, fast_hot (counts 51, 58, 64, 38); fast_cold did not finish in 60 min in W2, and gave count 45, pass 0 in W3 | open |
+| dropout, slow_hot | 300 mV | 265 mV | met |
+| quiescent_current, typ | 140 uA | 138.9 uA | met |
+| dc_output, 1.65 and 3.6 V | +-2 % | -2.45 % at fast_cold, 3.6 V; collapses at slow_cold, 3.6 V | open |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | samples collapse at typ and fast_cold | open |
+| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV | met |
+| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV | met |
+| selftest_typ | pass 1 | pass 0, count 3 (was 51); 132 mV under the test load | open |
+| selftest | pass 1 | pass 0, counts 4 and 2 at slow_hot and fast_hot; slow_cold and fast_cold over 60 min | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
-| discharge_local_gain (project row) | 10 | 0.85 at slow_hot, no load (121 or more elsewhere) | open |
-| discharge_mb_saturated (project row) | 0 V | 0.71 V at fast_cold | met |
-| bist_load_current (project row) | 20 to 25.5 mA | 20.2 to 25.4 mA | met |
+| discharge_local_gain (project row) | 10 | 2.5 at slow_cold, 20 mA (6.4 at typ, no load) | open |
+| discharge_mb_saturated (project row) | 0 V | -45 mV at slow_cold | open |
+| vin_step_peak (project row) | 1.32 V | 2.03 V at typ | open |
+| vin_step_settled (project row) | +-2 % | -2.45 % at fast_cold | open |
+| bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at the worst corner | met |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0, count 1 | met |
 
-The regulator regulates, starts and drops out within its rows, and the self-test counts what it
-sees, but the load step is four to six times over its limit, so the self-test fails the part at
-every corner that finished. The causes and the three attempts at the step are in
-`doc/failures.rst`; the design-review findings and what their runs showed are in
-`doc/design_review.rst`.
+The load step went from four to six times its limit to within it at typ and within 1.4 times it
+at every corner, and the loop holds 45 degrees at every load at typ. The scheduled paths rest on
+matched currents at the gate, and at 3.6 V and the cold corners, and with mismatch, that balance
+fails and the output sags or collapses under load. The self-test counts a few samples outside the
+window at typ, because the test load (up to 25.5 mA, with a steeper slope) is harsher than the
+specification's step. The causes and the attempts are in `doc/failures.rst`; the design-review
+findings and what their runs showed are in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -97,9 +103,9 @@ On a fresh machine, as root:
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
-`signoff/pending`. The main job takes about half an hour of one core. The whole run took
-64 minutes of wall time on 8 cores, most of it in the five self-test runs, against the 30 minutes
-planned for CI; that stands in the open items too. While designing, `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0`
+`signoff/pending`. The main job takes about half an hour of one core. The whole run W4 took 69 minutes of wall time
+on 8 cores shared with other work (305 CPU minutes), most of it in the five self-test runs, against
+the 30 minutes planned for CI; that stands in the open items too. While designing, `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0`
 runs one bench at one corner.
 
 ## Layout of the repository
