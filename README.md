@@ -51,7 +51,10 @@ slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6
 circuit; every failure now stands in `signoff/pending`. The circuit of this commit is W4's, and its
 benches differ in the self-test's start-up and solver, the VIN step's target and the discharge_op
 bench's step size. The figures of the vin_step and discharge_op rows at the cold corners come from
-single `signoff sim` runs of 18:15 UTC.
+single `signoff sim` runs of 18:15 UTC. The final CI run W5 (`.ci/run` on a clean clone of commit
+80ad70e with an empty HOME, 18:21 to 19:09 UTC) gave SIGNOFF OPEN with the same figure for every
+row, and self-test counts for all five corners (the selftest row); it took 48 minutes on 8 cores
+and 238 CPU minutes.
 
 | row | limit | W4: worst, where | status |
 |---|---|---|---|
@@ -68,7 +71,7 @@ single `signoff sim` runs of 18:15 UTC.
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV | met |
 | selftest_typ | pass 1 | pass 0, count 3 (was 51); 132 mV under the test load | open |
-| selftest | pass 1 | pass 0, counts 4 and 2 at slow_hot and fast_hot; slow_cold and fast_cold over 60 min | open |
+| selftest | pass 1 | pass 0; counts 3, 4, 10 and 2 at slow_hot, slow_cold, fast_cold and fast_hot in W5 | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.5 at slow_cold, 20 mA (6.4 at typ, no load) | open |
