@@ -51,6 +51,6 @@ XMLK kx pb pl2 vin sg13_hv_pmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
 * dump together.
 XMSF vss gb mbg mbg sg13_hv_pmos w=80u l=1u ng=2 ad=32p as=32p pd=81.6u ps=81.6u   $ own well, wide for a low V_SG
 XMSB mbg pb vin vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u      $ follower bias, Iu
-XMB vbase mbg vss vss sg13_hv_nmos w=2u l=1u ad=0.8p as=0.8p pd=4.8u ps=4.8u      $ sinks ca's current with gb near 0.3 V
+XMB vbase mbg vss vss sg13_hv_nmos w=2u l=1u ad=0.8p as=0.8p pd=4.8u ps=4.8u      $ sinks ca's current; gb sits near 0.24 V at typ
 XC0 vbase vss cap_cmim w=58u l=58u                                               $ 5 pF, damps the local loop against Cc1
 .ends ldo_discharge

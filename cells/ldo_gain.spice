@@ -5,15 +5,15 @@
 * Mc1 is degenerated to keep it weak at the crossover.
 XMC1 c2 ea s1 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u        $ same as the amplifier's mirror diode
 XRC1 s1 vss vss rppd w=1u l=112u                                               $ 30 kOhm
-XMC2 c2 c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u    $ low density, saturated to 0.15 V under VIN
+XMC2 c2 c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u    $ low density, for saturation close to VIN
 XMC3a gate c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 XMC3b gate c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 XMC3c gate c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 XMC3d gate c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 
 * SINK I2
-* In regulation Mc3 carries I2 and Mf's Is. In dropout Mc3 turns off and I2 pulls the gate down
-* alone.
+* In regulation Mc3 carries I2; Mf's Is is returned by its own replica in ldo_discharge. In dropout
+* Mc3 turns off and I2 pulls the gate down.
 XMND nd nd vss vss sg13_hv_nmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u       $ low-density diode for I2, at Iu/2
 XMNDB nd pb vin vin sg13_hv_pmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMI2a gate nd vss vss sg13_hv_nmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u    $ I2 = 2 Iu
@@ -33,8 +33,8 @@ XMLV vcas vcas vout vout sg13_hv_pmos w=4u l=0.4u ad=1.6p as=1.6p pd=8.8u ps=8.8
 XMLS vcas nb vss vss sg13_hv_nmos w=1u l=2u ad=0.4p as=0.4p pd=2.8u ps=2.8u          $ about 1 uA from vout
 XMXR rx rx vss vss sg13_hv_nmos w=20u l=2u ad=8p as=8p pd=40.8u ps=40.8u
 
-* The schedule follows the load with a time constant of 0.2 to 4 us, so during a load edge the fast
-* paths keep the strength they had before it. The loop's small-signal margins do not depend on it.
+* The schedule follows the load slowly (the diode's gm against 20 pF, well over 100 ns at light
+* load), so during a load edge the fast paths keep most of the strength they had before it. The loop's small-signal margins do not depend on it.
 XCRX rx vss cap_cmim w=115u l=115u                                               $ 20 pF
 XMXM pr rx vss vss sg13_hv_nmos w=20u l=2u ad=8p as=8p pd=40.8u ps=40.8u
 XMPR pr pr vin vin sg13_hv_pmos w=20u l=2u ad=8p as=8p pd=40.8u ps=40.8u
