@@ -3,7 +3,7 @@
 * MC1 TO MC3, KC = 4
 * The amplifier's path sets the gate's DC balance and is the only one that is not scheduled, so
 * Mc1 is degenerated to keep it weak at the crossover.
-XMC1 c2 ea s1 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u        $ same as the amplifier's mirror diode
+XMC1 c2 ea s1 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u        $ 4 um by 2 um, under 30 kOhm
 XRC1 s1 vss vss rppd w=1u l=112u                                               $ 30 kOhm
 XMC2 c2 c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u    $ low density, for saturation close to VIN
 XMC3a gate c2 vin vin sg13_hv_pmos w=32u l=1u ad=12.8p as=12.8p pd=64.8u ps=64.8u
