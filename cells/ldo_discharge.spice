@@ -1,4 +1,4 @@
-.subckt ldo_discharge vin vss nb pb vsense gate pr
+.subckt ldo_discharge vin vss nb pb vsense gate pr vout
 
 * SENSE CAPACITOR AND COMMON-GATE MF
 XCC1 vsense gb cap_cmim w=82u l=82u                                              $ 10 pF
@@ -10,10 +10,12 @@ XMIS4 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMIS5 gb nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
 * DUMP
-* A second common-gate device on gb takes a load-dependent current to VIN and a matched sink takes
+* A second common-gate device on gb takes a load-dependent current from vout and a matched sink takes
 * the same current out of gb, so Mf keeps Is. Cc1's current divides as the two devices' currents
 * do, so the gate's share falls and gb's conductance rises with the load.
-XMD vin cx gb vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u   $ three Mf units
+* The dump's drain is on vout, not VIN: with 3 V across it the dump ran 2 % above its sink at 200 uA,
+* and the difference came out of Mf as a pull-up on the gate that grew with the load and with VIN.
+XMD vout cx gb vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u   $ three Mf units
 XMK gb kx vss vss sg13_hv_nmos w=144u l=1u ng=6 ad=57.6p as=57.6p pd=151.2u ps=151.2u
 XMKD kx kx vss vss sg13_hv_nmos w=6u l=1u ad=2.4p as=2.4p pd=12.8u ps=12.8u
 
@@ -38,13 +40,13 @@ XMPF fp fp vin vin sg13_hv_pmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMPFO gate fp vin vin sg13_hv_pmos w=32u l=1u ng=2 ad=12.8p as=12.8p pd=34.4u ps=34.4u
 
 * SCHEDULED CURRENT
-* 2.5 times the replica current into each of the two diodes, so the dump takes 60 times it, held to
-* 2 Iu a diode (about 260 uA of dump) by a limiter. The two branches are alike, so cx and kx move
-* together.
-XMPX pl1 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
-XMLX cx pb pl1 vin sg13_hv_pmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
-XMPK pl2 pr vin vin sg13_hv_pmos w=50u l=2u ad=20p as=20p pd=100.8u ps=100.8u
-XMLK kx pb pl2 vin sg13_hv_pmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
+* 4.5 times the replica current into each of the two diodes, so the dump takes 108 times it, held to
+* 4 Iu a diode (about 500 uA of dump) by a limiter. The two branches are alike, so cx and kx move
+* together. The ratio sets the margin near 0.1 mA and the limit the margin at 5 and 20 mA.
+XMPX pl1 pr vin vin sg13_hv_pmos w=90u l=2u ad=36p as=36p pd=180.8u ps=180.8u
+XMLX cx pb pl1 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
+XMPK pl2 pr vin vin sg13_hv_pmos w=90u l=2u ad=36p as=36p pd=180.8u ps=180.8u
+XMLK kx pb pl2 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 
 * LOCAL FEEDBACK MB
 * Mb holds vbase, the common source of both diodes, so a fall of gb lifts the gates of Mf and the

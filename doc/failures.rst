@@ -408,8 +408,44 @@ of 16:40 UTC). A cascode on Md with its gate on vref mends the dc rows at every 
 release overshoot at typ grows from 65 to 115 mV and the loop bench's return ratio then starts near
 180 degrees at 10 Hz. Lengthening Md, its sink and their diodes to 2 um did the same. Both point to
 a slow positive loop through the schedule (pass gate, replica, dump and fast pair's tail, back to
-the gate's DC balance) that the dump's mismatch happened to cancel. The circuit keeps L = 1 um and
-no cascode, and dc_output stays open at the cold corners at 3.6 V.
+the gate's DC balance) that the dump's mismatch happened to cancel.
+
+Fixed by taking the dump's drain from vout instead of VIN (next entry). Its V_DS is then about
+0.95 V at every supply, and single dc runs at fast_cold and slow_cold read -0.12 and -0.13 % at
+their worst supply, where they had read -2.45 % and a collapse.
+
+The dump's mismatch set the dip under the test load
+---------------------------------------------------
+
+The self-test counted 3 samples out of the window at typ although the step bench read 73 mV.
+A copy of the self-test deck that stopped 4 us after load_en showed two events: a 30 mV dip when
+the test load switches on, and a fall from 1.198 to 1.066 V in 150 ns at 15 mA of the ramp. A
+deck with the regulator, bist_load and the divider alone (no latches or sequencer) read 65 mV under
+the test load. Its saved currents gave the cause. With VIN across it the dump ran 4.5 uA above its
+sink at 200 uA, the difference came out of Mf, and Mf's current fell from 26.0 to 21.7 uA during
+the ramp. That is a pull-up on the gate that grows with the load. The main path, scheduled down to
+a few tens of uS at 15 mA, needed over 100 mV of error to answer it, so the output fell through the
+whole ramp. The fast fall at 15 mA followed a 13 mV kick on pb as the dump's limiter entered
+saturation. The undershoot of the step bench sat at 0.78 us into its ramp for the same reason.
+
+With the dump's drain on vout the same deck reads 27.6 mV, Mf holds 26.7 uA through the ramp and
+the dump runs 0.5 uA under its sink. The step bench's worst point moves to 33 ns into the ramp, at
+no load, and reads 67.4 mV.
+
+The mismatch had also weakened the main path at load, because ea fell by 0.2 V to make up the
+missing current. Without it the loop bench at typ read 39.0 degrees at 20 mA. More degeneration
+on Mc1, a larger capacitor on ea, Kc = 3 and a larger Rf or Cc2 each moved the margins by under
+1.5 degrees. The dump's share moved them: doubling its limit to 4 Iu a diode gave 64 and 71
+degrees at 20 and 5 mA, and raising its ratio to the replica from 60 to 108 took 0.1 mA from 42.5
+to 52.3 degrees. A ratio of 144 gave 54.8 degrees at 0.1 mA but 52.7 at 1 mA at typ and 34.7 at
+0.1 mA at slow_cold, so the circuit keeps 108. The loop benches of the final circuit at typ read
+47.3, 52.2, 56.0, 74.4 and 71.1 degrees at 0, 0.1, 1, 5 and 20 mA, 51.8 degrees at slow_hot, whose
+return ratio could not be read before, and 53.6 at fast_hot. Dropout at slow_hot rose from 265 to
+290 mV, as the dump now draws up to about 0.5 mA from the output in dropout.
+
+Runs: ``signoff sim`` of one bench at one corner on copies of the working tree, 24 December 2026
+between 20:30 and 21:30 UTC. The two decks around the test load were written for this search
+outside the repository and are not kept.
 
 The supply ramp stalled the simulator
 -------------------------------------

@@ -226,7 +226,8 @@ def find_roles(devices):
 
     # DISCHARGE PATH
     # Mf is common-gate from Cc1's end gb, straight onto the gate or onto a pair that steers
-    # into it. A dump beside it on gb takes a share of Cc1's current to a supply.
+    # into it. A dump beside it on gb takes a share of Cc1's current to a supply or to vout; its
+    # drain is held at AC ground either way, as its gds is small against the output's conductance.
     mf = pick("mf", "Mf (NMOS, drain on the pass gate or on a pair steering into it, source off vss)",
               lambda d: d.kind == "nmos" and feeds_gate(d) and d.s != "vss")[0]
     steer("discharge", mf.d)
@@ -239,8 +240,9 @@ def find_roles(devices):
     if len(gk) > 1:
         raise LoopModelError(f"sinks on {gb} take their gates from several nets: {', '.join(sorted(gk))}")
     gk = gk.pop() if gk else None
-    dump = pick("dump", f"dump Md (NMOS, source on {gb}, drain on a supply)",
-                lambda d: d.kind == "nmos" and d.s == gb and d is not mf and d.d in SUPPLIES, many=True,
+    dump = pick("dump", f"dump Md (NMOS, source on {gb}, drain on a supply or vout)",
+                lambda d: d.kind == "nmos" and d.s == gb and d is not mf and d.d in SUPPLIES | {"vout"},
+                many=True,
                 optional=True)
     if len({device.g for device in dump}) > 1:
         raise LoopModelError("dump devices have their gates on several nets: "

@@ -240,7 +240,7 @@ def test_schedules_follow_the_load_at_typ(tmp_path):
     assert full.g_md > 10 * light.g_md
     assert full.g_fp + full.g_fn < 0.4 * (light.g_fp + light.g_fn)
     assert full.g_mf == near(light.g_mf, rel=0.2)      # Mf keeps its bias
-    assert 30 < loop_margins(full).phase_margin_deg < 70
+    assert 45 < loop_margins(full).phase_margin_deg < 85      # the loop bench reads 71 degrees
 
 
 CORE = {
