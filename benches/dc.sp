@@ -24,9 +24,10 @@ save v(vout) v(vin) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm)
 save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
-* The supply ramp needs steps of 50 ns or less, or the cold and fast corners stop with "timestep too
-* small" while VIN passes 1.5 V.
-tran 50n 133u 0 50n
+* The supply ramp needs short steps, or the cold and fast corners stop with "timestep too small"
+* while VIN passes 1.3 to 1.5 V. 50 ns was enough until the dump's mirrors were shortened; since
+* then fast_cold at 1.65 V stops at 4 us with 50 ns and runs through with 20 ns.
+tran 20n 133u 0 20n
 
 * OUTPUT AT EACH LOAD
 meas tran v0 avg v(vout) from=40u to=45u

@@ -8,8 +8,12 @@ Whole self-test at one corner, sequencer in the loop
 * KLU instead of ngspice's default Sparse 1.3. The operating point is the unpowered circuit, where
 * at -40 C Sparse picks a pivot order with four times the fill-in (13,800 entries against 3,100)
 * and keeps it for the whole run, so the factorisation took nine times as long at the cold
-* corners. Both are direct solvers; the tolerances are the project's.
-.options klu
+* corners. Both are direct solvers.
+* chgtol 1 pC instead of 10 fC. The truncation error of a node's charge is held to reltol times
+* the larger of that charge and chgtol, so only nodes under 1 pC (the logic, latches and level
+* shifters) get the looser floor; the 100 pF output and the regulator's larger capacitors keep reltol.
+* At typ the run took 55,000 time points instead of 224,000, with the same count and deviations.
+.options klu chgtol=1e-12
 
 .param vref=1.2 period=100n
 * START-UP

@@ -55,7 +55,8 @@ echo "settle_us = $&value"
 alterparam ramp=1m
 reset
 save v(vout) @n.xdut.xbias.xrs.nr1[ibody]
-tran 1.2u 1.2m 0 1.2u
+* With 1.2 us steps slow_cold stopped with "timestep too small" at 570 us, VIN near 0.94 V.
+tran 0.5u 1.2m 0 0.5u
 meas tran settled avg v(vout) from=1.15m to=1.2m
 meas tran branch avg @n.xdut.xbias.xrs.nr1[ibody] from=1.15m to=1.2m
 meas tran peak max v(vout)

@@ -43,9 +43,11 @@ XMPFO gate fp vin vin sg13_hv_pmos w=32u l=1u ng=2 ad=12.8p as=12.8p pd=34.4u ps
 * 4.5 times the replica current into each of the two diodes, so the dump takes 108 times it, held to
 * 4 Iu a diode (about 500 uA of dump) by a limiter. The two branches are alike, so cx and kx move
 * together. The ratio sets the margin near 0.1 mA and the limit the margin at 5 and 20 mA.
-XMPX pl1 pr vin vin sg13_hv_pmos w=90u l=2u ad=36p as=36p pd=180.8u ps=180.8u
+* The mirrors are 1 um long to keep pr light: at slow_cold a 2 um pair left the dump off until the
+* edge had passed, and its late turn-on cost 18 mV of undershoot.
+XMPX pl1 pr vin vin sg13_hv_pmos w=45u l=1u ad=18p as=18p pd=90.8u ps=90.8u
 XMLX cx pb pl1 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
-XMPK pl2 pr vin vin sg13_hv_pmos w=90u l=2u ad=36p as=36p pd=180.8u ps=180.8u
+XMPK pl2 pr vin vin sg13_hv_pmos w=45u l=1u ad=18p as=18p pd=90.8u ps=90.8u
 XMLK kx pb pl2 vin sg13_hv_pmos w=32u l=2u ad=12.8p as=12.8p pd=64.8u ps=64.8u
 
 * LOCAL FEEDBACK MB

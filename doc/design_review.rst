@@ -175,10 +175,12 @@ the others from single ``signoff sim`` runs at typ on 24 December 2026, as the r
      - 2 mm by 0.4 um pass device. A 1/500 replica with its drain held at vout by a cascode reads the
        load. A second input pair gives the proportional drive, with a tail that falls with the
        replica current. Cc1's current divides at gb between Mf and a dump device whose current
-       follows the replica, so the gate's share falls and gb's conductance rises with the load.
-     - ``step`` at typ: 72.9 mV under, 64.9 mV over, 1.5 us recovery; ``loop`` at typ: 45.1, 46.6,
-       58.8, 59.8 and 48.2 degrees at 0, 0.1, 1, 5 and 20 mA (16:35 UTC). The other corners read
-       88 to 113 mV under (whole-corner step runs of 16:20 UTC) and W4.
+       follows the replica, so the gate's share falls and gb's conductance rises with the load. The
+       dump takes its current from vout, so it stays matched to its sink at every supply.
+     - ``step`` at typ: 67.1 mV under, 48.3 mV over; ``loop`` at typ: 48.2, 54.6, 54.5, 74.5 and
+       71.6 degrees at 0, 0.1, 1, 5 and 20 mA; ``selftest`` at typ: count 0, pass 1, 32.8 mV under
+       the test load (single runs of 22:00 to 22:25 UTC). The other corners read 52.9 to 98.7 mV
+       under (the same runs).
    * - RV2
      - The gate-sensing assist pulled the output 374 mV under after a release at typ, 503 mV at
        fast_cold.
@@ -189,15 +191,18 @@ the others from single ``signoff sim`` runs at typ on 24 December 2026, as the r
        W4 at the corners.
    * - RV3
      - One selftest run took 24 to over 60 minutes, the whole run 64 minutes on 8 cores.
-     - see W4
-     - The selftest bench's time is the subject of its own failure note and of the open items.
-     - W4 gives each selftest run's time and the whole run's wall time and core count.
+     - partly fixed
+     - KLU, a clock that starts once the output has settled, and chgtol of 1 pC in the selftest
+       bench, which loosens only nodes under 1 pC. The run is still over its 300 s.
+     - ``selftest`` at typ: 224,000 time points with the project's tolerances, 55,000 with chgtol
+       1 pC, with the same count and deviations (see the failure note on the bench's time).
    * - RV4
      - dc_output_mismatch read 15.8 % at 3 sigma, from the 240 kOhm between the split tails.
-     - see W4
+     - fixed at four corners, open at slow_cold
      - The amplifier has one undegenerated tail and the fast paths set the loop's speed.
-     - ``dc`` with 30 samples at slow_cold on the first circuit with the new amplifier: -0.60 to
-       +0.44 % (15:49 UTC); W4 at every corner.
+     - ``dc`` with 30 samples (21:15 UTC, slow_cold again at 22:29 UTC): within 1.4 % at 3 sigma at
+       typ, slow_hot, fast_cold and fast_hot, -7.9 % at slow_cold, where one sample reads -13.3 %
+       at 20 mA with the amplifier at the end of its range.
    * - RV5
      - g_mb R_b of 0.85 at slow_hot, Ib's PMOS out of saturation.
      - open
@@ -226,13 +231,15 @@ Review of the amended plan
      - covering run and what it showed
    * - AR1
      - Scheduling a DC current into the gate leaves the gate without its balance at 20 mA.
-     - fixed at typ, open at 3.6 V cold
+     - fixed on nominal devices, open with mismatch at slow_cold
      - No scheduled DC reaches the gate. The fast pair's halves reach the gate with opposite signs,
        Mf keeps Is because the dump's sink is matched to the dump, and Mf's Is is returned by its
-       own replica. At 3.6 V and the cold corners the dump's V_DS leaves its sink unmatched (see
-       the failure note on the dump's V_DS).
-     - ``dc`` at typ and slow_hot: -0.12 and -0.18 % at 1.65 V; at fast_cold and 3.6 V the output
-       is 2.45 % low at 20 mA (16:55 UTC); W4.
+       own replica. The dump's drain is on vout, so its V_DS is about 0.95 V at every supply and
+       it runs within 0.5 uA of its sink at 200 uA (see the failure notes on the dump's V_DS and
+       on the dip under the test load).
+     - ``dc`` at each corner, single runs of 21:15 UTC: -0.18 to -0.09 % at 1.65 and 3.6 V (had
+       been -2.45 % at fast_cold and a collapse at slow_cold, both at 3.6 V). With 30 mismatch
+       samples the 3 sigma error is within 1.4 % at four corners and -7.9 % at slow_cold.
    * - AR2
      - A replica whose drain sits at a bias node over-reads in triode, and the schedule can leave the
        gate without its pull-up at start-up.
@@ -240,8 +247,8 @@ Review of the amended plan
      - The replica's drain is held at vout by a cascode whose gate sits one V_SG under vout. The
        schedule never reaches the DC pull-up (Mc3 and the returns), so an over-reading replica only
        weakens the fast paths. The project row vin_step covers the step out of dropout.
-     - ``startup`` at all five corners: within 0.16 % (16:55 UTC). ``vin_step`` at typ: the output
-       peaks at 2.03 V and settles within 0.11 % (open).
+     - ``startup`` at all five corners: within 0.16 % (22:05 UTC). ``vin_step``: the output settles
+       within 0.18 % at every corner but peaks at 1.36 to 2.10 V (22:12 UTC, open).
    * - AR3
      - Scheduling a path by its bias current moves its poles with its gain.
      - fixed for the discharge path
@@ -261,8 +268,9 @@ Review of the amended plan
      - An assist referred to vref stops outside the recovery band or pulls while regulating.
      - fixed at typ
      - The assist takes the amplifier's second output, so it shares the amplifier's offset.
-     - ``iq`` and ``dc`` print the assist's current; at slow_cold and 3.6 V under load it draws
-       0.73 mA while the output collapses (see AR1).
+     - ``iq`` and ``dc`` print the assist's current. It drew 0.73 mA at slow_cold and 3.6 V while
+       the output collapsed under load, before the dump's drain moved to vout (see AR1); with
+       mismatch at fast_cold one sample draws 0.68 uA at 20 mA (21:15 UTC).
 
 Departures from the architecture
 --------------------------------

@@ -192,6 +192,17 @@ and five of them make about 150 CPU minutes, so CI's budget is not met either an
 stays. Meeting it needs about 70 points a cycle, which ngspice got to only with the looser steps
 that fail on the level shifter's snap.
 
+Runs on the circuit with the dump's drain on vout (24 December 2026, ngspice by hand on copies of
+the deck that ``signoff sim`` writes, one thread each, up to four runs at a time). The bench with
+the project's tolerances took 224,000 time points at typ (count 0, 32.83 mV under, 20.37 mV over).
+reltol 1e-3 took 105,000 points and read 32.81 mV. reltol 1e-3 with chgtol 1e-13 took 54,000 points
+and read 32.98 mV. reltol 1e-3 with chgtol 1e-12 stopped with 'timestep too small' at 42.5 us, on
+the level shifter's snap again. The project's reltol with chgtol 1e-12 took 55,000 points and 12
+minutes, and gave the same count and the same deviations within 0.01 mV. The bench now keeps
+reltol and sets chgtol to 1 pC, which loosens only nodes that hold under 1 pC. A cycle then takes
+about 121 points: about 45 at each clock edge and 18 in the latches' regeneration. That is still
+over the 300 s of the architecture's budget.
+
 The assist pulls the output far below after a release
 -----------------------------------------------------
 

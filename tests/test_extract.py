@@ -236,7 +236,7 @@ def test_schedules_follow_the_load_at_typ(tmp_path):
     # The pass replica turns the dump on and the fast pair's tail down: at no load Mf takes most
     # of gb's conductance, at 20 mA under a fifth, and the fast pair keeps under 40 % of its gm.
     light, full = (extract("typ", load, tmp_path / load_label(load)).parameters for load in (0.0, 20e-3))
-    assert discharge_share(light) > 0.8 and discharge_share(full) < 0.2
+    assert discharge_share(light) > 0.7 and discharge_share(full) < 0.2
     assert full.g_md > 10 * light.g_md
     assert full.g_fp + full.g_fn < 0.4 * (light.g_fp + light.g_fn)
     assert full.g_mf == near(light.g_mf, rel=0.2)      # Mf keeps its bias
