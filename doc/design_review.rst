@@ -157,8 +157,8 @@ Second review of the plan
 Review of the first whole circuit
 ---------------------------------
 
-Figures marked W4 come from the whole run of the circuit with the scheduled fast paths (README);
-the others from single ``signoff sim`` runs at typ on 24 December 2026, as the row says.
+Figures marked W6 come from the final CI run of the circuit with the scheduled fast paths (README);
+the others from single ``signoff sim`` runs on 24 December 2026, as the row says.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +187,8 @@ the others from single ``signoff sim`` runs at typ on 24 December 2026, as the r
      - fixed at typ
      - The assist is referred to the amplifier's second output with a threshold of Iu/16 and lets go
        as the output comes back.
-     - ``step`` at typ: the undershoot after the release is inside the 72.9 mV of the rising edge;
-       W4 at the corners.
+     - ``step``: the undershoot after the release is 11 to 33 mV, inside that of the rising edge at every
+       corner (W6).
    * - RV3
      - One selftest run took 24 to over 60 minutes, the whole run 64 minutes on 8 cores.
      - partly fixed
@@ -215,7 +215,8 @@ the others from single ``signoff sim`` runs at typ on 24 December 2026, as the r
        corners.
      - not run yet
      - None. The bench still carries the fallback of 60 us.
-     - W4's logs, not read for the fallback yet.
+     - W6 notes that the loop, step and bist_load benches reached an operating point only through
+       the fallback; which corners and loads is not read yet.
 
 Review of the amended plan
 --------------------------
@@ -263,7 +264,7 @@ Review of the amended plan
      - partly fixed
      - Separate schedules: the fast pair halves near 10 mA and the dump makes the share fall from
        about 0.1 mA; the test load's slope is not changed yet.
-     - ``loop`` at typ, margins above; ``bist_load`` in W4.
+     - ``loop`` at typ, margins above; ``bist_load`` in W6 (10 to 90 % time and peak slope per corner in its log).
    * - AR5
      - An assist referred to vref stops outside the recovery band or pulls while regulating.
      - fixed at typ
@@ -298,9 +299,10 @@ Departures from the architecture
    * - ldo_discharge
      - Cc1 near 20 pF; Mb with load Ib drives Mf's gate gf
      - Cc1 is 10 pF. Mb drives vbase, the common source of two diodes that set the gates of Mf and
-       of a dump device on gb; the dump takes 60 times the replica current, up to about 260 uA,
-       and a matched sink takes it out again. A replica of Mf returns Is to the gate, and a diode
-       from ca to the gate turns Mf off in dropout. The port list gains pr, the replica current.
+       of a dump device on gb; the dump takes 108 times the replica current from vout, up to about
+       0.5 mA, and a matched sink takes it out again. A replica of Mf returns Is to the gate, and a
+       diode from ca to the gate turns Mf off in dropout. The port list gains pr, the replica
+       current, and vout for the dump's drain.
    * - ldo_ea
      - folded pair at 2 x 10 uA
      - One tail of 2 Iu without degeneration, folding sources of 2.5 Iu a side so that a fold never

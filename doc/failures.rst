@@ -193,7 +193,8 @@ stays. Meeting it needs about 70 points a cycle, which ngspice got to only with 
 that fail on the level shifter's snap.
 
 Runs on the circuit with the dump's drain on vout (24 December 2026, ngspice by hand on copies of
-the deck that ``signoff sim`` writes, one thread each, up to four runs at a time). The bench with
+the deck that ``signoff sim`` writes, beside up to six other runs; the two reltol 1e-3 runs with
+chgtol 1e-14 and 1e-13 used two threads, the others one). The bench with
 the project's tolerances took 224,000 time points at typ (count 0, 32.83 mV under, 20.37 mV over).
 reltol 1e-3 took 105,000 points and read 32.81 mV. reltol 1e-3 with chgtol 1e-13 took 54,000 points
 and read 32.98 mV. reltol 1e-3 with chgtol 1e-12 stopped with 'timestep too small' at 42.5 us, on
@@ -202,6 +203,13 @@ minutes, and gave the same count and the same deviations within 0.01 mV. The ben
 reltol and sets chgtol to 1 pC, which loosens only nodes that hold under 1 pC. A cycle then takes
 about 121 points: about 45 at each clock edge and 18 in the latches' regeneration. That is still
 over the 300 s of the architecture's budget.
+
+At fast_cold the bench with chgtol 1 pC stopped with 'timestep too small' at 66.5 us (on the
+circuit before the dump's mirrors were shortened). On the final circuit a 2 ns step
+limit on top of it, and chgtol 0.3 pC instead, each ended in "time reversal" from the Icarus shim of
+d_cosim (at 82.2 and 65.2 us), where ngspice steps back across a time that the sequencer has
+already seen. The bench keeps chgtol 1 pC, which runs at typ, and fast_cold gives no count. The
+project's tolerances have not been run at fast_cold on the final circuit.
 
 The assist pulls the output far below after a release
 -----------------------------------------------------
@@ -449,14 +457,31 @@ on Mc1, a larger capacitor on ea, Kc = 3 and a larger Rf or Cc2 each moved the m
 1.5 degrees. The dump's share moved them: doubling its limit to 4 Iu a diode gave 64 and 71
 degrees at 20 and 5 mA, and raising its ratio to the replica from 60 to 108 took 0.1 mA from 42.5
 to 52.3 degrees. A ratio of 144 gave 54.8 degrees at 0.1 mA but 52.7 at 1 mA at typ and 34.7 at
-0.1 mA at slow_cold, so the circuit keeps 108. The loop benches of the final circuit at typ read
-47.3, 52.2, 56.0, 74.4 and 71.1 degrees at 0, 0.1, 1, 5 and 20 mA, 51.8 degrees at slow_hot, whose
-return ratio could not be read before, and 53.6 at fast_hot. Dropout at slow_hot rose from 265 to
+0.1 mA at slow_cold, so the circuit keeps 108. With the dump's mirrors then shortened from 2 to
+1 um (next entry), W6 reads 48.2, 54.6, 54.5, 74.5 and 71.6 degrees at 0, 0.1, 1, 5 and 20 mA at
+typ, 53.7 degrees at slow_hot, whose return ratio could not be read before, 45.8 at slow_cold and
+52.0 at fast_hot. Dropout at slow_hot rose from 265 to
 290 mV, as the dump now draws up to about 0.5 mA from the output in dropout.
 
 Runs: ``signoff sim`` of one bench at one corner on copies of the working tree, 24 December 2026
 between 20:30 and 21:30 UTC. The two decks around the test load were written for this search
 outside the repository and are not kept.
+
+The dump turned on late at slow_cold
+------------------------------------
+
+At slow_cold the step bench read 116 mV under, 0.2 us after the load had reached 20 mA. The
+saved currents showed the dump still off through the whole edge and turning on only after it, when
+for a while it ran 19 uA ahead of its sink and Mf lost that current. Its gate mirror on pr was
+2 um long at 4.5 times the diode, and with the replica's small current at light load pr could not
+move its gates in time. A smaller capacitor on the replica node turned the dump on during the edge
+instead and gave 154 mV. Mirrors of 1 um (the same ratio) gave 98.7 mV, and the loop at slow_cold
+went from 39.3 to 45.8 degrees at its worst load. The supply ramps of the dc and startup benches
+then needed shorter steps (fast_cold dc at 1.65 V and the 1 ms startup ramp at slow_cold stopped
+with "timestep too small" at VIN near 1.3 and 0.94 V); with 20 ns and 0.5 us they run through at
+every corner in W6. The step still misses at slow_cold. Its worst point stays 0.16 us after the
+edge, where the dump turns on, which points at the same transient; the currents of that run have
+not been saved yet.
 
 The supply ramp stalled the simulator
 -------------------------------------

@@ -12,8 +12,8 @@ on an overshoot.
 The fast paths are scheduled by the load. A 1/500 replica of the pass device, its drain held at
 vout by a cascode, reads the pass current. A second input pair gives the proportional drive into
 the gate, and its tail falls as the replica current rises. Cc1's current divides at gb between Mf
-and a dump device that takes 60 times the replica current to VIN, so the share that reaches the
-gate falls with the load while gb's conductance rises. No scheduled DC current reaches the gate:
+and a dump device that takes 108 times the replica current (up to about 0.5 mA) from the output,
+so the share that reaches the gate falls with the load while gb's conductance rises. No scheduled DC current reaches the gate:
 the pair's halves arrive with opposite signs, a matched sink takes the dump's current out of gb
 again, and Mf's own DC current is returned by a replica of Mf. The amplifier's second output
 drives an assist that pulls the output down only while it stands a few mV above the loop's level.
@@ -43,52 +43,46 @@ with a pass bit.
 
 ## Results
 
-From the whole run W4, `signoff run signoff/ldo.toml` on a clean clone of commit 7bf99b7 on
-24 December 2026 (17:00 to 18:09 UTC, 8 cores shared with other work, 305 CPU minutes): every
-block as a schematic, no mismatch unless the row says so, five corners (typ tt 3.3 V 27 C;
-slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and
-125 C). The verdict was SIGNOFF FAIL only because the open items had not yet been rewritten for this
-circuit; every failure now stands in `signoff/pending`. The circuit of this commit is W4's, and its
-benches differ in the self-test's start-up and solver, the VIN step's target and the discharge_op
-bench's step size. The figures of the vin_step and discharge_op rows at the cold corners come from
-single `signoff sim` runs of 18:15 UTC. The final CI run W5 (`.ci/run` on a clean clone of commit
-80ad70e with an empty HOME, 18:21 to 19:09 UTC) gave SIGNOFF OPEN with the same figure for every
-row, and self-test counts for all five corners (the selftest row); it took 48 minutes on 8 cores
-and 238 CPU minutes.
+From the whole run W6, the final CI run: `.ci/run` on a clean clone of commit 98f963d with an empty
+HOME on 24 December 2026 (22:33 to 22:53 UTC, 8 cores, 19.5 minutes and 120 CPU minutes), whose
+`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. Every block is a schematic, with no mismatch
+unless the row says so, at five corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at
+125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and 125 C).
 
-| row | limit | W4: worst, where | status |
+| row | limit | W6: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 72.9 mV at typ; 88 to 113 mV at the other corners (was 374 to 503) | met at typ, open |
-| step_overshoot | 80 mV | 64.9 mV at typ; 73 to 105 mV at the other corners | met at typ, open |
-| step_recovery (stretch) | 10 us | 1.3 to 2.0 us; not back within 12 mV at fast_cold | open |
-| phase_margin, 0 to 20 mA | 45 deg | 45.1 deg at typ (0 mA), 55.6 at fast_hot, 44.4 at fast_cold, 35.0 at slow_cold; unreadable at slow_hot | met at typ, open |
+| step_undershoot | 80 mV | 67.1 mV at typ; 98.7 mV at slow_cold and 94.5 mV at slow_hot | met at typ, fast_cold and fast_hot; open |
+| step_overshoot | 80 mV | 79.0 mV at slow_hot (48.3 mV at typ) | met |
+| step_recovery (stretch) | 10 us | 1.41 us at slow_cold | met |
+| phase_margin, 0 to 20 mA | 45 deg | 44.5 deg at fast_cold (no load); 48.2 deg at typ, 45.8 at slow_cold | met at four corners; open |
 | startup_output | +-2 % | -0.15 % at slow_hot | met |
 | startup_bias | 1 uA | 3.81 uA at slow_cold | met |
-| dropout, slow_hot | 300 mV | 265 mV | met |
+| dropout, slow_hot | 300 mV | 290.6 mV | met |
 | quiescent_current, typ | 140 uA | 138.9 uA | met |
-| dc_output, 1.65 and 3.6 V | +-2 % | -2.45 % at fast_cold, 3.6 V; collapses at slow_cold, 3.6 V | open |
-| dc_output_mismatch, 3 sigma of 30 | +-2 % | samples collapse at typ and fast_cold | open |
-| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV | met |
-| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV | met |
-| selftest_typ | pass 1 | pass 0, count 3 (was 51); 132 mV under the test load | open |
-| selftest | pass 1 | pass 0; counts 3, 4, 10 and 2 at slow_hot, slow_cold, fast_cold and fast_hot in W5 | open |
+| dc_output, 1.65 and 3.6 V | +-2 % | -0.18 % at slow_hot | met |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | -7.9 % at slow_cold; within 1.4 % at the other corners | open |
+| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
+| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
+| selftest_typ | pass 1 | pass 1, count 0, 32.8 mV under the test load | met |
+| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 3 at slow_cold; no count at fast_cold (simulator stop) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
-| discharge_local_gain (project row) | 10 | 2.5 at slow_cold, 20 mA (6.4 at typ, no load) | open |
+| discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (6.4 at typ, no load) | open |
 | discharge_mb_saturated (project row) | 0 V | -45 mV at slow_cold | open |
-| vin_step_peak (project row) | 1.32 V | 2.03 V at typ | open |
-| vin_step_settled (project row) | +-2 % | -2.45 % at fast_cold | open |
-| bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at the worst corner | met |
+| vin_step_peak (project row) | 1.32 V | 2.10 V at typ | open |
+| vin_step_settled (project row) | +-2 % | -0.18 % at slow_hot | met |
+| bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at fast_cold | met |
 | sequencer_cosim (project row) | 1 | 1 | met |
-| selftest_catches_dip (project row) | pass 0 | pass 0, count 1 | met |
+| selftest_catches_dip (project row) | pass 0 | pass 0 | met |
 
-The load step went from four to six times its limit to within it at typ and within 1.4 times it
-at every corner, and the loop holds 45 degrees at every load at typ. The scheduled paths rest on
-matched currents at the gate, and at 3.6 V and the cold corners, and with mismatch, that balance
-fails and the output sags or collapses under load. The self-test counts a few samples outside the
-window at typ, because the test load (up to 25.5 mA, with a steeper slope) is harsher than the
-specification's step. The causes and the attempts are in `doc/failures.rst`; the design-review
-findings and what their runs showed are in `doc/design_review.rst`.
+The self-test now passes a good part at typ, and at slow_hot and fast_hot. The dip under the test
+load had been set by the dump, whose drain sat on VIN: with 3 V across it, it ran 2 % above its
+sink, and the difference pulled the gate up as the load rose. With its drain on the output the
+dip at typ fell from 132 to 33 mV, and dc_output, which had failed at 3.6 V, is met at every
+corner. The step rows miss at the slow corners, the margin misses at fast_cold by 0.5 degree, and
+mismatch at slow_cold can still leave the amplifier without range. Some mismatch samples show a
+limit cycle of up to 13 mV at 10 and 20 mA. The causes and the attempts are in `doc/failures.rst`;
+the design-review findings and what their runs showed are in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -106,10 +100,11 @@ On a fresh machine, as root:
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
-`signoff/pending`. The main job takes about half an hour of one core. The whole run W4 took 69 minutes of wall time
-on 8 cores shared with other work (305 CPU minutes), most of it in the five self-test runs, against
-the 30 minutes planned for CI; that stands in the open items too. While designing, `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0`
-runs one bench at one corner.
+`signoff/pending`. The main job took 10 to 14 minutes of one core on a shared machine (W6 and
+single runs), against the 5 minutes planned, which stands in the open items. The whole run W6
+took 19.5 minutes on 8 cores and 120 CPU minutes, and its five self-test runs took 391 to 586 s
+each (the fast_cold run stopped early). While designing,
+`signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
 
