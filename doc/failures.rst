@@ -483,6 +483,15 @@ every corner in W6. The step still misses at slow_cold. Its worst point stays 0.
 edge, where the dump turns on, which points at the same transient; the currents of that run have
 not been saved yet.
 
+A larger capacitor on ea traded the margin for the step
+--------------------------------------------------------
+
+W6 reads 44.5 degrees at fast_cold with no load, 0.5 degree short. With 5 pF on ea instead of
+3.5 pF the loop benches read 45.5 degrees at fast_cold and at least 45.8 at the other corners, but
+the step's overshoot at slow_hot rose from 79.0 to 87.9 mV, over its limit, and the undershoot at
+slow_cold from 98.7 to 122 mV (single runs of 23:05 UTC). The circuit keeps 3.5 pF and
+phase_margin stays open at fast_cold.
+
 The supply ramp stalled the simulator
 -------------------------------------
 

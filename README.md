@@ -45,7 +45,8 @@ with a pass bit.
 
 From the whole run W6, the final CI run: `.ci/run` on a clean clone of commit 98f963d with an empty
 HOME on 24 December 2026 (22:33 to 22:53 UTC, 8 cores, 19.5 minutes and 120 CPU minutes), whose
-`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. Every block is a schematic, with no mismatch
+`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. W7, the same on commit 882a2a4 (23:02 to 23:23 UTC,
+21 minutes, 126 CPU minutes), gave the same verdict and the same figure for every row. Every block is a schematic, with no mismatch
 unless the row says so, at five corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at
 125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and 125 C).
 
