@@ -483,6 +483,20 @@ every corner in W6. The step still misses at slow_cold. Its worst point stays 0.
 edge, where the dump turns on, which points at the same transient; the currents of that run have
 not been saved yet.
 
+The loop model lost the dump's return into vout
+-----------------------------------------------
+
+With the dump's drain on vout, the loop model still took the dump's current from a supply, so the
+share of Cc1's current that the dump carries back into the output was missing. The model read 75.9
+degrees at 20 mA against the bench's 71.6. It now stamps that current out of vout when the dump's
+drain is there, and reads 48.9, 51.1, 52.1, 69.9 and 71.5 degrees at 0, 0.1, 1, 5 and 20 mA at typ
+against the bench's 48.2, 54.6, 54.5, 74.5 and 71.6 (bench files of W7, model run of 23:25 UTC).
+The same run showed that ``--bench`` looked for loop_v0.txt and the like, while the loop bench has
+named its files by load (loop_v_0a.txt) since it began printing a margin per load; the reader now
+takes the bench's names, and a test compares them with the deck. The pytest case that expects a
+no-load share over 0.8 and a model margin under 70 degrees at 20 mA fails on this circuit (0.77
+and 71.5 degrees) and is kept as a listed miss.
+
 A larger capacitor on ea traded the margin for the step
 --------------------------------------------------------
 

@@ -21,6 +21,7 @@ RUNS = ROOT / "build" / "loopmodel"
 
 # The loop bench's five loads, in the order of its loop_v0..4 files
 BENCH_LOADS = [0.0, 100e-6, 1e-3, 5e-3, 20e-3]
+BENCH_SUFFIXES = ["_0a", "_100ua", "_1ma", "_5ma", "_20ma"]   # as benches/loop.sp names its files
 
 # Bench around the regulator, as in benches/loop.sp
 SUPPLY_RESISTANCE = 0.5
@@ -569,6 +570,7 @@ def lump(point, devices, roles, load_capacitance=LOAD_CAPACITANCE):
         g_md=sum(_quantity(point, device, "gm") for device in dump),
         g_mbd=sum(_quantity(point, device, "gmb") for device in dump),
         g_dsd=sum(_quantity(point, device, "gds") for device in dump),
+        s_dv=1.0 if dump and all(device.d == "vout" for device in dump) else 0.0,
         C_gsd=coupling["C_gsd"],
         g_df=g_df,
         g_bdf=g_bdf,
@@ -654,8 +656,9 @@ def bench_margins(folder, load):
     folder = Path(folder)
     if not folder.is_dir():
         raise LoopModelError(f"bench folder {folder}: no such folder")
-    voltage_file = folder / f"loop_v{matches[0]}.txt"
-    current_file = folder / f"{LOOP_CURRENT_PREFIX}{matches[0]}.txt"
+    suffix = BENCH_SUFFIXES[matches[0]]
+    voltage_file = folder / f"loop_v{suffix}.txt"
+    current_file = folder / f"{LOOP_CURRENT_PREFIX}{suffix}.txt"
     try:
         runs = [read_wrdata(path, LOOP_VECTORS, is_complex=True) for path in (voltage_file, current_file)]
         if len(runs[0]) != len(runs[1]) or not np.allclose(runs[0].scale, runs[1].scale):

@@ -68,9 +68,10 @@ class LoopParameters:
     k_ft: float = 0.0       # the tail's weight in the sense half's current, g_s x / (g_m - g_s x)
     tau_zp: float = 0.0     # the sense input's C_GD into its diode over the half's current gain
     C_gsf: float = 0.0      # Mf, gf to gb
-    g_md: float = 0.0       # dump Md, gate gx, source gb, drain on a supply
+    g_md: float = 0.0       # dump Md, gate gx, source gb, drain on a supply or vout
     g_mbd: float = 0.0
     g_dsd: float = 0.0
+    s_dv: float = 0.0       # 1 when the dump's drain is on vout, which then gives up its current
     C_gsd: float = 0.0      # Md, gx to gb
     g_df: float = 0.0       # diode from gf to the base, gm + g_ds; 0 puts Mf's gate on the base
     g_bdf: float = 0.0      # its body transconductance
@@ -278,9 +279,13 @@ def nodal_matrices(p):
         transconductance(into, GATE, sign * p.g_dsf)
     conductance(C, GF, GB, p.C_gsf)
 
-    # dump Md beside Mf: its current g_md (v_gx - v_gb) - (g_mbd + g_dsd) v_gb comes from a supply
+    # dump Md beside Mf: its current g_md (v_gx - v_gb) - (g_mbd + g_dsd) v_gb comes from a supply,
+    # or from vout with s_dv = 1, whose g_dsd to ground is already in R_out
     transconductance(GB, GX, p.g_md)
     transconductance(GB, GB, -(p.g_md + p.g_mbd + p.g_dsd))
+    transconductance(GB, VOUT, p.s_dv * p.g_dsd)
+    transconductance(VOUT, GX, -p.s_dv * p.g_md)
+    transconductance(VOUT, GB, p.s_dv * (p.g_md + p.g_mbd + p.g_dsd))
     conductance(C, GX, GB, p.C_gsd)
 
     # discharge path, (15): Cc1 from sense to gb, with the sinks and gb's own capacitance

@@ -226,8 +226,7 @@ def find_roles(devices):
 
     # DISCHARGE PATH
     # Mf is common-gate from Cc1's end gb, straight onto the gate or onto a pair that steers
-    # into it. A dump beside it on gb takes a share of Cc1's current to a supply or to vout; its
-    # drain is held at AC ground either way, as its gds is small against the output's conductance.
+    # into it. A dump beside it on gb takes a share of Cc1's current to a supply or from vout.
     mf = pick("mf", "Mf (NMOS, drain on the pass gate or on a pair steering into it, source off vss)",
               lambda d: d.kind == "nmos" and feeds_gate(d) and d.s != "vss")[0]
     steer("discharge", mf.d)

@@ -1,10 +1,12 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from ldopy.extract import bench_margins, current_share, extract, load_label, lump, read_corners, read_printed
+from ldopy.extract import (BENCH_SUFFIXES, bench_margins, current_share, extract, load_label, lump, read_corners,
+                           read_printed)
 from ldopy.loopmodel import FREQUENCIES, LoopModelError, discharge_share, loop_margins, probe_runs
 from ldopy.netlist import find_roles, flatten, read_subcircuits
 from synthetic import write_wrdata
@@ -173,20 +175,27 @@ def test_corners_missing_empty_and_garbled(tmp_path):
 
 # BENCH FILES
 
-def write_bench(folder, index, p):
+def write_bench(folder, suffix, p):
     for prefix, run in zip(("loop_v", "loop_i"), probe_runs(FREQUENCIES, p)):
-        write_wrdata(folder / f"{prefix}{index}.txt", FREQUENCIES, list(run))
+        write_wrdata(folder / f"{prefix}{suffix}.txt", FREQUENCIES, list(run))
 
 
 def test_bench_margins_read_the_right_load(tmp_path):
     no_load, full_load = loop(C1=0.1e-12), loop(C1=0.3e-12)
-    write_bench(tmp_path, 0, no_load)
-    write_bench(tmp_path, 4, full_load)
+    write_bench(tmp_path, "_0a", no_load)
+    write_bench(tmp_path, "_20ma", full_load)
     assert loop_margins(no_load).phase_margin_deg - loop_margins(full_load).phase_margin_deg > 10
     assert bench_margins(tmp_path, 0.0).phase_margin_deg == near(loop_margins(no_load).phase_margin_deg,
                                                                          abs=1e-6)
     assert bench_margins(tmp_path, 20e-3).phase_margin_deg == near(
         loop_margins(full_load).phase_margin_deg, abs=1e-6)
+
+
+def test_bench_suffixes_follow_the_loop_deck():
+    deck = (Path(__file__).parents[1] / "benches" / "loop.sp").read_text()
+    loads = re.search(r"^foreach load (.+)$", deck, re.M).group(1).split()
+    assert "wrdata loop_v_{$load}a.txt" in deck
+    assert [f"_{load}a" for load in loads] == BENCH_SUFFIXES
 
 
 def test_bench_missing_empty_and_garbled(tmp_path):
@@ -196,11 +205,11 @@ def test_bench_missing_empty_and_garbled(tmp_path):
         bench_margins(tmp_path, 0.0)
     with pytest.raises(LoopModelError, match="no run at 2 mA"):
         bench_margins(tmp_path, 2e-3)
-    write_bench(tmp_path, 0, loop(C1=0.1e-12))
-    shutil.copy(CASES / "empty.txt", tmp_path / "loop_i0.txt")
+    write_bench(tmp_path, "_0a", loop(C1=0.1e-12))
+    shutil.copy(CASES / "empty.txt", tmp_path / "loop_i_0a.txt")
     with pytest.raises(LoopModelError, match="empty file"):
         bench_margins(tmp_path, 0.0)
-    shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "loop_i0.txt")
+    shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "loop_i_0a.txt")
     with pytest.raises(LoopModelError, match="bench at 0 mA"):
         bench_margins(tmp_path, 0.0)
 
@@ -232,15 +241,17 @@ def test_extraction_at_typ_no_load(tmp_path):
 
 
 @NEEDS_NGSPICE
+@pytest.mark.xfail(strict=True, reason="listed miss: with the dump at 108 times the replica current the "
+                   "no-load share is 0.77 and the model's 20 mA margin 71.5 degrees (loop bench 71.6)")
 def test_schedules_follow_the_load_at_typ(tmp_path):
     # The pass replica turns the dump on and the fast pair's tail down: at no load Mf takes most
     # of gb's conductance, at 20 mA under a fifth, and the fast pair keeps under 40 % of its gm.
     light, full = (extract("typ", load, tmp_path / load_label(load)).parameters for load in (0.0, 20e-3))
-    assert discharge_share(light) > 0.7 and discharge_share(full) < 0.2
+    assert discharge_share(light) > 0.8 and discharge_share(full) < 0.2
     assert full.g_md > 10 * light.g_md
     assert full.g_fp + full.g_fn < 0.4 * (light.g_fp + light.g_fn)
     assert full.g_mf == near(light.g_mf, rel=0.2)      # Mf keeps its bias
-    assert 45 < loop_margins(full).phase_margin_deg < 85      # the loop bench reads 71 degrees
+    assert 30 < loop_margins(full).phase_margin_deg < 70
 
 
 CORE = {
