@@ -200,9 +200,9 @@ the others from single ``signoff sim`` runs on 24 December 2026, as the row says
      - dc_output_mismatch read 15.8 % at 3 sigma, from the 240 kOhm between the split tails.
      - fixed at four corners, open at slow_cold
      - The amplifier has one undegenerated tail and the fast paths set the loop's speed.
-     - ``dc`` with 30 samples (21:15 UTC, slow_cold again at 22:29 UTC): within 1.4 % at 3 sigma at
-       typ, slow_hot, fast_cold and fast_hot, -7.9 % at slow_cold, where one sample reads -13.3 %
-       at 20 mA with the amplifier at the end of its range.
+     - ``dc`` with 30 samples in W6: within 1.4 % at 3 sigma at typ, slow_hot, fast_cold and
+       fast_hot, -7.9 % at slow_cold, where one sample reads -13.2 % at 20 mA with the amplifier
+       at the end of its range.
    * - RV5
      - g_mb R_b of 0.85 at slow_hot, Ib's PMOS out of saturation.
      - open
@@ -236,11 +236,11 @@ Review of the amended plan
      - No scheduled DC reaches the gate. The fast pair's halves reach the gate with opposite signs,
        Mf keeps Is because the dump's sink is matched to the dump, and Mf's Is is returned by its
        own replica. The dump's drain is on vout, so its V_DS is about 0.95 V at every supply and
-       it runs within 0.5 uA of its sink at 200 uA (see the failure notes on the dump's V_DS and
-       on the dip under the test load).
-     - ``dc`` at each corner, single runs of 21:15 UTC: -0.18 to -0.09 % at 1.65 and 3.6 V (had
-       been -2.45 % at fast_cold and a collapse at slow_cold, both at 3.6 V). With 30 mismatch
-       samples the 3 sigma error is within 1.4 % at four corners and -7.9 % at slow_cold.
+       it ran within 0.5 uA of its sink at 200 uA at typ (see the failure notes on the dump's V_DS
+       and on the dip under the test load).
+     - ``dc`` in W6: -0.18 to -0.09 % at 1.65 and 3.6 V at every corner (had been -2.45 % at
+       fast_cold and a collapse at slow_cold, both at 3.6 V). With 30 mismatch samples the 3 sigma
+       error is within 1.4 % at four corners and -7.9 % at slow_cold.
    * - AR2
      - A replica whose drain sits at a bias node over-reads in triode, and the schedule can leave the
        gate without its pull-up at start-up.
@@ -271,7 +271,7 @@ Review of the amended plan
      - The assist takes the amplifier's second output, so it shares the amplifier's offset.
      - ``iq`` and ``dc`` print the assist's current. It drew 0.73 mA at slow_cold and 3.6 V while
        the output collapsed under load, before the dump's drain moved to vout (see AR1); with
-       mismatch at fast_cold one sample draws 0.68 uA at 20 mA (21:15 UTC).
+       mismatch at fast_cold one sample draws 0.61 uA at 20 mA (W6).
 
 Departures from the architecture
 --------------------------------

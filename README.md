@@ -43,14 +43,15 @@ with a pass bit.
 
 ## Results
 
-From the whole run W6, the final CI run: `.ci/run` on a clean clone of commit 98f963d with an empty
-HOME on 24 December 2026 (22:33 to 22:53 UTC, 8 cores, 19.5 minutes and 120 CPU minutes), whose
-`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. W7, the same on commit 882a2a4 (23:02 to 23:23 UTC,
-21 minutes, 126 CPU minutes), gave the same verdict and the same figure for every row. Every block is a schematic, with no mismatch
-unless the row says so, at five corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at
-125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and 125 C).
+From the whole run W8, the last CI run: `.ci/run` on a clean clone of commit 81ce875 with an empty
+HOME on 24 December 2026 (23:27 to 23:48 UTC, 8 cores, 21.4 minutes and 131 CPU minutes), whose
+`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. W6 (commit 98f963d) and W7 (commit 882a2a4), the
+same command on the same circuit, gave the same verdict and the same figure for every row. Every
+block is a schematic, with no mismatch unless the row says so, at five corners (typ tt 3.3 V 27 C;
+slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and
+125 C).
 
-| row | limit | W6: worst, where | status |
+| row | limit | W8: worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 67.1 mV at typ; 98.7 mV at slow_cold and 94.5 mV at slow_hot | met at typ, fast_cold and fast_hot; open |
 | step_overshoot | 80 mV | 79.0 mV at slow_hot (48.3 mV at typ) | met |
@@ -101,9 +102,9 @@ On a fresh machine, as root:
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
-`signoff/pending`. The main job took 10 to 14 minutes of one core on a shared machine (W6 and
-single runs), against the 5 minutes planned, which stands in the open items. The whole run W6
-took 19.5 minutes on 8 cores and 120 CPU minutes, and its five self-test runs took 391 to 586 s
+`signoff/pending`. The main job took 10 to 14 minutes of one core on a shared machine (W8 and
+single runs), against the 5 minutes planned, which stands in the open items. The whole run W8
+took 21.4 minutes on 8 cores and 131 CPU minutes, and its five self-test runs took 449 to 652 s
 each (the fast_cold run stopped early). While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
