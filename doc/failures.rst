@@ -211,6 +211,22 @@ d_cosim (at 82.2 and 65.2 us), where ngspice steps back across a time that the s
 already seen. The bench keeps chgtol 1 pC, which runs at typ, and fast_cold gives no count. The
 project's tolerances have not been run at fast_cold on the final circuit.
 
+Runs of 25 December 2026 on the final circuit at typ, ``signoff sim`` in copies of the project,
+one thread each, at most three at a time on the 8-core machine, user CPU from ``time``. The bench
+as committed took 631 s alone and 555 s beside two others: 54,860 accepted and 15,135 rejected
+time points, 299,000 Newton iterations (4.3 a point), 1.75 ms an iteration, of which 83 % is the
+matrix load. A ``perf`` profile of the deck (one thread) puts 52 % of the time in the PSP model's
+evaluation and 17 % more in pow, log and exp, with 2.9 % in the resistor model: about 345 PSP
+devices are evaluated at every iteration, 74 of them in the two latches and 74 in the test load.
+Three more settings were tried on the same deck. reltol 1e-3 (with chgtol 1 pC) and chgtol 10 pC
+(with reltol 1e-4) each stopped with 'timestep too small' at 42.65 and 42.15 us, within 2 ns of a rising
+clock edge in the first test cycles, the step falling to 1.25e-20 s (which device, these runs did
+not record). trtol 20 changed nothing:
+ngspice sets trtol to 1 whenever XSPICE devices are present (its log says so), and the run took the
+same 54,860 points. The time a run takes is therefore set by the device evaluations at about 120
+points a cycle, and the looser steps that would halve it stop the run at a clock edge; the 300 s
+stays unmet and selftest_cpu stays in signoff/pending.
+
 The assist pulls the output far below after a release
 -----------------------------------------------------
 
