@@ -20,7 +20,7 @@ XMI2a gate nd vss vss sg13_hv_nmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u 
 XMI2b gate nd vss vss sg13_hv_nmos w=16u l=2u ad=6.4p as=6.4p pd=32.8u ps=32.8u
 
 * CHARGE PATH
-XCC2 vsense rf cap_cmim w=26u l=26u                                              $ 1 pF
+XCC2 vsense rf cap_cmim w=20u l=20u                                              $ 0.6 pF, for the margin at fast_cold
 XRF rf ea vss rppd w=1u l=20u                                                    $ 5 kOhm
 XCEA ea vss cap_cmim w=48u l=48u                                                 $ 3.5 pF, the amplifier's dominant pole
 

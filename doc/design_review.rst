@@ -293,7 +293,7 @@ Departures from the architecture
      - Kc = 4 with 30 kOhm under Mc1, and Mc3 carries only I2, because Mf's Is is returned by its
        own replica in ldo_discharge. The main path's proportional drive comes from a second input
        pair in ldo_gain, not from the amplifier, because the amplifier's output is its slow,
-       unscheduled path; the pair's tail follows the replica. Cc2 is 1 pF with Rf of 5 kOhm into ea,
+       unscheduled path; the pair's tail follows the replica. Cc2 is 0.6 pF with Rf of 5 kOhm into ea,
        and 3.5 pF on ea sets the amplifier's dominant pole. The schedule's replica node carries
        20 pF, so the fast paths keep their strength through a 1 us load edge.
    * - ldo_discharge

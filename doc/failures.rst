@@ -522,6 +522,37 @@ the step's overshoot at slow_hot rose from 79.0 to 87.9 mV, over its limit, and 
 slow_cold from 98.7 to 122 mV (single runs of 23:05 UTC). The circuit keeps 3.5 pF and
 phase_margin stays open at fast_cold.
 
+A smaller Cc2 met the margin at fast_cold
+-----------------------------------------
+
+At fast_cold and no load the return ratio crosses 0 dB at 3.7 MHz on a phase bump that peaks near
+4 MHz, so moving the crossover either way lost phase. A series resistor under the ea capacitor
+(2, 5, 10 and 20 kOhm) lowered the margin from 44.5 to 44.4, 44.2, 43.7 and 42.6 degrees, and Kc = 3
+gave 44.7. Cc2 sets how much of the output reaches ea above the amplifier's pole, and a smaller
+one helps there: 0.6 pF (20 um square) gave 45.1 degrees and 0.4 pF 45.4, where 1.4 pF lost the
+operating point. With 0.6 pF the loop benches read 49.1 (typ), 54.4 (slow_hot), 46.6 (slow_cold),
+45.1 (fast_cold) and 53.2 degrees (fast_hot) at their worst load, and the step benches 67.3 and
+47.8 mV at typ, 53.0 and 37.0 at fast_cold, 79.5 and 49.6 at fast_hot, 94.8 and 77.8 at slow_hot
+and 106.9 and 61.8 mV at slow_cold (single runs of ``signoff sim`` on copies, 25 December 2026,
+01:00 to 01:12 UTC). The circuit takes 0.6 pF, so phase_margin holds at every corner. It costs
+8 mV of the undershoot at slow_cold, which misses with either value, and leaves fast_cold's margin
+and fast_hot's undershoot within 0.2 degree and 0.5 mV of their limits.
+
+The dump's late turn-on at slow_cold, with its currents
+-------------------------------------------------------
+
+A copy of the step deck at slow_cold that saved the dump, its sink, Mf and the replica (25 December
+2026, on the circuit with 1 pF Cc2) shows the dump off through the whole 1 us edge while the
+replica current rises from 0 to 24 uA. The 20 pF on rx has to charge to the threshold of the
+replica's diode, about 0.6 V at ss and -40 C, so the mirror on pr conducts only as the edge ends,
+and then the 108 times ratio takes the dump from 0 to 203 uA in 40 ns. That current comes out of
+vout, as a second load step of 0.2 mA. The sink follows 13 uA behind during the turn-on and 4.6 uA
+behind at 20 mA, because it runs with 0.17 V across it against the dump's 1.03 V, so Mf's current
+falls from 16.7 to 12 uA and the gate rises by 4 mV when it should fall. The output drops from
+1.2 to 1.100 V in 160 ns. A smaller capacitor on rx turns the dump on during the edge, where it
+takes Cc1's current from the gate (154 mV, entry above); what is left to try is a dump whose
+current rises slowly after the edge, and a sink that sees the dump's V_DS.
+
 The supply ramp stalled the simulator
 -------------------------------------
 
