@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff sizing clean
+.PHONY: all setup tools selftest test pytest signoff crossings selftest-mismatch sizing clean
 
 all: rtl
 
@@ -40,6 +40,29 @@ pytest: $(VENV)/done
 
 signoff: $(VENV)/done rtl
 	$(SIGNOFF) run signoff/ldo.toml
+
+# CROSSINGS
+# Outside CI: the short benches once at each crossing corner of signoff/crossings.toml, two at a time.
+CROSSING_CORNERS := slow_cold_3v6 fast_hot_1v65 slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES := dc discharge_op loop step startup dropout bist_load window
+
+crossings: $(VENV)/done rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | \
+	  xargs -P 2 -n 2 sh -c 'OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/crossings.toml $$0 --corner $$1 --samples 0 \
+	    > build/crossings/$$0_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -h "^row " build/crossings/*.txt | sort > build/crossings/rows.txt
+	cat build/crossings/rows.txt
+
+# SORT YIELD
+# Outside CI: the self-test on SAMPLES mismatch samples at slow_cold and fast_cold, about ten
+# minutes of one core a sample.
+SAMPLES ?= 30
+
+selftest-mismatch: $(VENV)/done rtl
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/selftest_mismatch.toml selftest --corner slow_cold,fast_cold \
+	  --samples $(SAMPLES) -j 2 --out build/selftest_mismatch
 
 # SIZING TABLES
 sizing:
