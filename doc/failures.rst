@@ -550,8 +550,12 @@ vout, as a second load step of 0.2 mA. The sink follows 13 uA behind during the 
 behind at 20 mA, because it runs with 0.17 V across it against the dump's 1.03 V, so Mf's current
 falls from 16.7 to 12 uA and the gate rises by 4 mV when it should fall. The output drops from
 1.2 to 1.100 V in 160 ns. A smaller capacitor on rx turns the dump on during the edge, where it
-takes Cc1's current from the gate (154 mV, entry above); what is left to try is a dump whose
-current rises slowly after the edge, and a sink that sees the dump's V_DS.
+takes Cc1's current from the gate (154 mV, entry above). A dump that turns on more slowly after
+the edge is worse: a MIM of 5, 10 or 20 pF from VIN to pr, which stretches the dump's turn-on,
+gave 176, 213 and 204 mV at slow_cold (single runs of 25 December 2026 with Cc2 at 0.6 pF,
+against 106.9 mV without it). The loop at 20 mA needs the dump's conductance at gb, so the longer
+the dump stays off after the edge, the deeper the dip. What is left to try is a sink that sees the
+dump's V_DS, and a schedule that reaches the dump's limit before the edge ends at slow_cold only.
 
 The supply ramp stalled the simulator
 -------------------------------------
