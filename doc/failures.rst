@@ -553,8 +553,8 @@ falls from 16.7 to 12 uA and the gate rises by 4 mV when it should fall. The out
 takes Cc1's current from the gate (154 mV, entry above). A dump that turns on more slowly after
 the edge is worse: a MIM of 5, 10 or 20 pF from VIN to pr, which stretches the dump's turn-on,
 gave 176, 213 and 204 mV at slow_cold (single runs of 25 December 2026 with Cc2 at 0.6 pF,
-against 106.9 mV without it). The loop at 20 mA needs the dump's conductance at gb, so the longer
-the dump stays off after the edge, the deeper the dip. What is left to try is a sink that sees the
+against 106.9 mV without it). This suggests that the loop at 20 mA needs the dump's conductance at gb,
+so that the longer the dump stays off after the edge, the deeper the dip. What is left to try is a sink that sees the
 dump's V_DS, and a schedule that reaches the dump's limit before the edge ends at slow_cold only.
 
 The supply ramp stalled the simulator
