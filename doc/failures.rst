@@ -572,3 +572,9 @@ The vin_step bench holds 20 mA at VIN = 1.3 V, where the gate sits near 0.1 V, a
 3.3 V in 1 us. The output rises to 2.03 V before the gate catches up, because the gate has to rise
 by 2.7 V and the amplifier starts from the bottom of its range. It settles within 0.11 % of
 1.2 V. Not fixed yet.
+
+A gate pull-up in ldo_assist, mirrored eight times from the current of its second stage (which
+acts above about 60 mV of overshoot), took the peak at typ from 2.10 to 1.39 V, but the output
+then settled at 0.955 V instead of 1.2 V, and the load step at typ read 230.7 mV under and
+108.6 mV over (single runs of 25 December 2026). Some state of the assist holds the gate up once
+it has been driven, which these runs did not save; the pull-up is not taken.
