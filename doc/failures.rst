@@ -557,6 +557,16 @@ against 106.9 mV without it). This suggests that the loop at 20 mA needs the dum
 so that the longer the dump stays off after the edge, the deeper the dip. What is left to try is a sink that sees the
 dump's V_DS, and a schedule that reaches the dump's limit before the edge ends at slow_cold only.
 
+A diode-connected NMOS from vout to the dump's drain lowers the dump's V_DS from about 1 V to a few
+hundred mV, nearer its sink's. At 144 um by 1 um it took slow_cold to 70.6 mV, but typ to 119.0 mV
+under and 144.0 mV over, slow_hot to 144.8 and 185.2 mV, and a sink 2 % narrower changed none of
+it. At 576 um by 0.5 um the step read 67.0 and 47.6 mV at typ, 70.6 and 54.5 mV at slow_cold and
+94.5 and 79.2 mV at slow_hot, but the loop bench's return ratio at typ and no load sat at
+-180 degrees with 123 dB of gain from 1 mHz to 10 Hz: the DC feedback through the schedule had
+turned positive, and the operating point that the step bench starts from is not a stable one
+(single runs of 25 December 2026 on copies). It agrees with the earlier cascode on the dump. The
+dump is kept as it is, and the slow_cold step stays open.
+
 The supply ramp stalled the simulator
 -------------------------------------
 
