@@ -90,9 +90,9 @@ def core_devices():
 
 
 # PLACEMENT
-# Each block is a few rows of devices. A row is a list of device names, 'dn' and 'dp' for dummy
-# transistors, and a tuple (name, units) for a resistor cut into equal units in series.
-# A device may carry ':' and a finger count.
+# Each block is a few rows. A row lists devices by name: 'dn' and 'dp' are dummy transistors of their
+# neighbour's size, 'NAME/2' is half of a device drawn as two parallel parts, and a tuple (name, units)
+# is a resistor cut into equal units in series.
 
 BLOCKS = {
     'BIAS': [
@@ -100,7 +100,48 @@ BLOCKS = {
         ('p', ['dp', 'MP1', 'MP2', 'dp', 'MS2']),
         ('r', [('RS', 4)]),
     ],
+    'EA': [
+        ('n', ['dn', 'MIS1', 'MIR1', 'MIR2', 'MIS2', 'dn', 'dn', 'MT1', 'MT2', 'dn', 'MNC']),
+        ('n', ['dn', 'MMD1', 'MME1', 'MMD2', 'MMO', 'MMD3', 'MME2', 'dn', 'NMO', 'NME1', 'NME2', 'MNN']),
+        ('r', [('RMD1', 12), ('RME1', 12), ('RMD2', 12), ('RMO', 12), ('RMD3', 12), ('RME2', 12),
+               ('RNN', 15), ('RPC', 1)]),
+        ('p', ['dp', 'MPS1', 'MPR1', 'MPS2', 'MPR2', 'MPS3', 'MPR3', 'MPS4', 'MPR4', 'dp', 'MPN', 'MPC']),
+        ('p', ['dp', 'MCS1', 'MCR', 'MCS2', 'MCE1', 'MCS3', 'MCE2', 'dp']),
+    ],
+    'GAIN': [
+        ('n', ['dn', 'MGP/2', 'MGM/2', 'MGM/2', 'MGP/2', 'dn', 'MTN', 'MTG', 'MTX', 'MTF', 'MNM', 'MNMO']),
+        ('n', ['MC1', 'MND', 'MI2A', 'MI2B', 'MLS', 'MXR', 'MXM']),
+        ('r', [('RC1', 7), ('RF', 1)]),
+        ('p', ['dp', 'MC3A', 'MC3B', 'MC2', 'MC3C', 'MC3D', 'dp', 'MNDB', 'MTS', 'MPR']),
+        ('p', ['dp', 'MPG', 'MPGO', 'MPM', 'MPMO', 'dp', 'MR', 'MRC', 'MLV']),
+    ],
+    'DIS': [
+        ('n', ['dn', 'MIS1', 'MIS2', 'MIS3', 'MIS4', 'MIS5', 'dn', 'MF', 'MD/2', 'MK/2', 'MK/2', 'MD/2']),
+        ('n', ['dn', 'MA', 'MX', 'MFR', 'MXS', 'MKD', 'dn', 'MST', 'MB']),
+        ('p', ['dp', 'MPX/2', 'MPK/2', 'MPK/2', 'MPX/2', 'dp', 'MLX', 'MLK', 'MAB', 'MSB', 'MPF', 'MPFO', 'MSF']),
+    ],
 }
+
+# capacitors over the devices, in a column from the bottom left
+CAPACITORS = [('DIS', 'CC1'), ('GAIN', 'CRX'), ('DIS', 'C0'), ('GAIN', 'CEA'), ('GAIN', 'CC2')]
+
+
+def transistor(devices, block, entries, index):
+    entry = entries[index]
+    if entry in ('dn', 'dp'):
+        order = list(range(index + 1, len(entries))) + list(range(index - 1, -1, -1))
+        size = next(entries[i] for i in order if entries[i] not in ('dn', 'dp'))
+        device = dict(transistor(devices, block, entries, entries.index(size)))
+        device['nets'] = ['vss' if entry == 'dn' else 'vin'] * 4
+        return device
+    name, _, parts = entry.partition('/')
+    device = dict(devices[f'{block}.{name}'])
+    if parts:
+        params = dict(device['params'])
+        params['w'] = f"{microns(params['w']) / int(parts):.3f}u"
+        params['ng'] = str(max(1, int(params.get('ng', 1)) // int(parts)))
+        device['params'] = params
+    return device
 
 
 def finger_count(width, schematic_fingers):
@@ -162,18 +203,13 @@ def main(only):
                 x += width + DEVICE_GAP
                 last_tie = x
 
-            for entry in entries:
+            for index, entry in enumerate(entries):
                 if isinstance(entry, tuple):
-                    draw_resistor(entry, devices, block, row, x, y_base, pcell, placements, box)
+                    neighbours = [entries[i] if 0 <= i < len(entries) else None for i in (index - 1, index + 1)]
+                    draw_resistor(entry, neighbours, devices, block, row, x, y_base, pcell, placements, box)
                     x = row['x_end']
                     continue
-                if entry in ('dn', 'dp'):
-                    unit = next(e for e in entries if e not in ('dn', 'dp') and not isinstance(e, tuple))
-                    device = dict(devices[f'{block}.{unit}'])
-                    rail = 'vss' if entry == 'dn' else 'vin'
-                    device['nets'] = [rail] * 4
-                else:
-                    device = devices[f'{block}.{entry}']
+                device = transistor(devices, block, entries, index)
                 drain, gate, source, body = device['nets']
                 width = microns(device['params']['w'])
                 length = microns(device['params']['l'])
@@ -239,27 +275,54 @@ def main(only):
             rows.append(row)
             y_base = draw_channel(row, box, rows) + 2.0
 
+    # capacitors
+    capacitors, y_cap = [], 0.0
+    for block, capacitor in CAPACITORS:
+        if block not in blocks:
+            continue
+        device = devices[f'{block}.{capacitor}']
+        size = microns(device['params']['w'])
+        placements.append((pcell('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}), 0.0, y_cap))
+        capacitors.append((device['nets'][0], device['nets'][1], size, y_cap))
+        y_cap += size + 4.0
+
     # trunks
     spans = {}
     for row in rows:
         for net, track_y in row['tracks'].items():
             spans.setdefault(net, []).append(track_y)
-    x_trunk0 = max(r['x_max'] for r in rows) + 3.0
+    for top_net, bottom_net, size, y in capacitors:
+        spans.setdefault(top_net, []).append(None)
+        spans.setdefault(bottom_net, []).append(None)
+    x_trunk0 = max([r['x_max'] for r in rows] + [c[2] for c in capacitors]) + 3.0
     trunks = {}
     for net in sorted(spans, key=lambda n: (n not in ports, n)):
         if len(spans[net]) < 2 and net not in ports:
             continue
         trunks[net] = x_trunk0 + len(trunks) * TRUNK_PITCH
-    y_top = y_base
+    y_top = max(y_base, y_cap)
     for net, x_trunk in trunks.items():
         box(METAL4, x_trunk - 0.15, -2.0, x_trunk + 0.15, y_top)
         for track_y in spans[net]:
+            if track_y is None:
+                continue
             box(METAL3, x_trunk - 0.15, track_y - 0.15, x_trunk + 0.15, track_y + 0.15)
             box(VIA3, x_trunk - 0.095, track_y - 0.095, x_trunk + 0.095, track_y + 0.095)
     for row in rows:
         for net, track_y in row['tracks'].items():
             if net in trunks:
                 box(METAL3, row['track_x0'][net], track_y - 0.15, trunks[net] + 0.15, track_y + 0.15)
+
+    # plates to their trunks: the bottom plate on Metal5, the top plate on TopMetal1
+    for top_net, bottom_net, size, y in capacitors:
+        x_bottom, x_top = trunks[bottom_net], trunks[top_net]
+        box(METAL5, size, y + 1.0, x_bottom + 0.5, y + 3.0)
+        box(VIA4, x_bottom - 0.095, y + 1.905, x_bottom + 0.095, y + 2.095)
+        band = y + size - 2.2
+        box(TOPMETAL1, size - 6.0, band - 1.2, x_top + 1.0, band + 1.2)
+        box(TOPVIA1, x_top - 0.21, band - 0.21, x_top + 0.21, band + 0.21)
+        box(METAL5, x_top - 0.5, band - 0.5, x_top + 0.5, band + 0.5)
+        box(VIA4, x_top - 0.095, band - 0.095, x_top + 0.095, band + 0.095)
 
     # ports
     for net in ports:
@@ -290,16 +353,23 @@ def main(only):
     library.write_gds(os.path.join(ROOT, 'build', 'gds', name + '.gds'))
 
 
-def draw_resistor(entry, devices, block, row, x, y_base, pcell, placements, box):
+def resistor_unit(devices, block, entry):
+    device = devices[f'{block}.{entry[0]}']
+    return device['model'], microns(device['params']['w']), microns(device['params']['l']) / entry[1]
+
+
+def draw_resistor(entry, neighbours, devices, block, row, x, y_base, pcell, placements, box):
     name, units = entry
     device = devices[f'{block}.{name}']
     first, second = device['nets'][0], device['nets'][1]
-    width = microns(device['params']['w'])
-    unit = microns(device['params']['l']) / units
-    kind = 'rppd' if device['model'] == 'rppd' else 'rhigh'
-    key = pcell(kind, {'w': f'{width:.2f}u', 'l': f'{unit:.3f}u', 'b': 0})
+    model, width, unit = resistor_unit(devices, block, entry)
+    key = pcell(model, {'w': f'{width:.2f}u', 'l': f'{unit:.3f}u', 'b': 0})
     pad = 0.28
-    columns = ['dummy'] + list(range(units)) + ['dummy']
+    # dummies where the neighbour is not a unit of the same kind
+    same = [n is not None and resistor_unit(devices, block, n) == (model, width, unit) for n in neighbours]
+    columns = ['dummy'] * (not same[0]) + list(range(units)) + ['dummy'] * (not same[1])
+    if not same[0] and x > 0:
+        x += WELL_GAP
     for i, column in enumerate(columns):
         x_unit = x + i * RES_PITCH
         placements.append((key, x_unit, y_base))
