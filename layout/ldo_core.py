@@ -276,22 +276,31 @@ def main(only):
             y_base = draw_channel(row, box, rows) + 2.0
 
     # capacitors
+    # A MIM may cover 5625 um2 at most (MIM.g), so a larger one is cut along its width into parallel
+    # units whose bottom plates touch.
     capacitors, y_cap = [], 0.0
     for block, capacitor in CAPACITORS:
         if block not in blocks:
             continue
         device = devices[f'{block}.{capacitor}']
-        size = microns(device['params']['w'])
-        placements.append((pcell('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}), 0.0, y_cap))
-        capacitors.append((device['nets'][0], device['nets'][1], size, y_cap))
-        y_cap += size + 4.0
+        width, length = microns(device['params']['w']), microns(device['params']['l'])
+        units = math.ceil(width * length / 5625.0)
+        while abs(width / units * 200 - round(width / units * 200)) > 1e-6:
+            units += 1
+        unit = width / units
+        key = pcell('cmim', {'w': f'{unit:.3f}u', 'l': f'{length:.2f}u'})
+        for i in range(units):
+            placements.append((key, i * (unit + 1.2), y_cap))
+        size = units * unit + (units - 1) * 1.2
+        capacitors.append((device['nets'][0], device['nets'][1], size, length, y_cap))
+        y_cap += length + 4.0
 
     # trunks
     spans = {}
     for row in rows:
         for net, track_y in row['tracks'].items():
             spans.setdefault(net, []).append(track_y)
-    for top_net, bottom_net, size, y in capacitors:
+    for top_net, bottom_net, size, length, y in capacitors:
         spans.setdefault(top_net, []).append(None)
         spans.setdefault(bottom_net, []).append(None)
     x_trunk0 = max([r['x_max'] for r in rows] + [c[2] for c in capacitors]) + 3.0
@@ -314,12 +323,12 @@ def main(only):
                 box(METAL3, row['track_x0'][net], track_y - 0.15, trunks[net] + 0.15, track_y + 0.15)
 
     # plates to their trunks: the bottom plate on Metal5, the top plate on TopMetal1
-    for top_net, bottom_net, size, y in capacitors:
+    for top_net, bottom_net, size, length, y in capacitors:
         x_bottom, x_top = trunks[bottom_net], trunks[top_net]
         box(METAL5, size, y + 1.0, x_bottom + 0.5, y + 3.0)
         box(VIA4, x_bottom - 0.095, y + 1.905, x_bottom + 0.095, y + 2.095)
-        band = y + size - 2.2
-        box(TOPMETAL1, size - 6.0, band - 1.2, x_top + 1.0, band + 1.2)
+        band = y + length - 2.2
+        box(TOPMETAL1, 0.4, band - 1.2, x_top + 1.0, band + 1.2)
         box(TOPVIA1, x_top - 0.21, band - 0.21, x_top + 0.21, band + 0.21)
         box(METAL5, x_top - 0.5, band - 0.5, x_top + 0.5, band + 0.5)
         box(VIA4, x_top - 0.095, band - 0.095, x_top + 0.095, band + 0.095)
