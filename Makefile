@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff sizing clean
+.PHONY: all setup tools selftest test pytest signoff layout sizing clean
 
 all: rtl
 
@@ -38,8 +38,19 @@ test: pytest signoff
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest tests -q
 
-signoff: $(VENV)/done rtl
+signoff: $(VENV)/done rtl layout
 	$(SIGNOFF) run signoff/ldo.toml
+	$(SIGNOFF) run signoff/ldo_core.toml
+
+# LAYOUT
+# The drawn core. The kit's PCells run under KLayout's Python, PYTHON_EXE. LU.b and the wide-metal
+# spaces are measured by our own script as well as by the kit's deck.
+layout: build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_bias.spice cells/ldo_ea.spice \
+                        cells/ldo_gain.spice cells/ldo_discharge.spice | $(VENV)/done
+	$(PYTHON) layout/ldo_core.py
+	$(PYTHON) -m ldopy.layout_rules $@ ldo_core
 
 # SIZING TABLES
 sizing:
