@@ -1,4 +1,3 @@
-"""Draws ldo_core into build/gds/ldo_core.gds from the kit's PCells, placed and wired by hand."""
 import json
 import math
 import os
@@ -91,7 +90,7 @@ def core_devices():
 
 # PLACEMENT
 # Each block is a few rows. A row lists devices by name: 'dn' and 'dp' are dummy transistors of their
-# neighbour's size, 'NAME/2' is half of a device drawn as two parallel parts, and a tuple (name, units)
+# neighbour's size (the one before it, else the one after), 'NAME/2' is half of a device drawn as two parallel parts, and a tuple (name, units)
 # is a resistor cut into equal units in series.
 
 BLOCKS = {
@@ -103,8 +102,8 @@ BLOCKS = {
     'EA': [
         ('n', ['dn', 'MIS1', 'MIR1', 'MIR2', 'MIS2', 'dn', 'dn', 'MT1', 'MT2', 'dn', 'MNC']),
         ('n', ['dn', 'MMD1', 'MME1', 'MMD2', 'MMO', 'MMD3', 'MME2', 'dn', 'NMO', 'NME1', 'NME2', 'MNN']),
-        ('r', [('RMD1', 12), ('RME1', 12), ('RMD2', 12), ('RMO', 12), ('RMD3', 12), ('RME2', 12),
-               ('RNN', 15), ('RPC', 1)]),
+        ('r', [('RMD1', 8), ('RME1', 8), ('RMD2', 8), ('RMO', 8), ('RMD3', 8), ('RME2', 8),
+               ('RNN', 10), ('RPC', 1)]),
         ('p', ['dp', 'MPS1', 'MPR1', 'MPS2', 'MPR2', 'MPS3', 'MPR3', 'MPS4', 'MPR4', 'dp', 'MPN', 'MPC']),
         ('p', ['dp', 'MCS1', 'MCR', 'MCS2', 'MCE1', 'MCS3', 'MCE2', 'dp']),
     ],
@@ -130,6 +129,8 @@ def transistor(devices, block, entries, index):
     entry = entries[index]
     if entry in ('dn', 'dp'):
         order = list(range(index + 1, len(entries))) + list(range(index - 1, -1, -1))
+        if index > 0 and entries[index - 1] not in ('dn', 'dp'):
+            order = [index - 1]
         size = next(entries[i] for i in order if entries[i] not in ('dn', 'dp'))
         device = dict(transistor(devices, block, entries, entries.index(size)))
         device['nets'] = ['vss' if entry == 'dn' else 'vin'] * 4

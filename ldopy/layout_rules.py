@@ -1,4 +1,3 @@
-"""Two of the kit's rules measured on a drawn GDS: LU.b and the wide-metal spacing."""
 import sys
 
 import gdstk
