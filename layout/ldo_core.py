@@ -22,8 +22,9 @@ DEVICE_GAP = 1.0
 WELL_GAP = 4.0          # separate wells are 1.8 um apart at least (NW.b1)
 TIE_EVERY = 12.0        # keeps every N+ and P+ area well inside 20 um of a tie (LU.a, LU.b)
 TRACK_PITCH = 0.7
-TRUNK_PITCH = 0.8
+TRUNK_SPACE = 0.5
 RES_PITCH = 2.0
+WIDE_TRUNKS = {'vin': 1.5, 'vss': 1.5, 'vout': 1.5, 'gate': 1.0}   # the dump's and the gate's currents
 
 
 # PCELLS
@@ -89,9 +90,9 @@ def core_devices():
 
 
 # PLACEMENT
-# Each block is a few rows. A row lists devices by name: 'dn' and 'dp' are dummy transistors of their
-# neighbour's size (the one before it, else the one after), 'NAME/2' is half of a device drawn as two parallel parts, and a tuple (name, units)
-# is a resistor cut into equal units in series.
+# Each block is a few rows. A row lists devices by name. 'dn' and 'dp' are dummy transistors of their
+# neighbour's size (the one before, else the one after), 'NAME/2' is half of a device drawn as two
+# parallel parts, and a tuple (name, units) is a resistor cut into equal units in series.
 
 BLOCKS = {
     'BIAS': [
@@ -180,7 +181,9 @@ def main(only):
         jobs[key] = {'key': key, 'pcell': kind, 'params': params}
         return key
 
-    # terminals: (net, x, y, layer) where the stub starts; a row's stubs all rise to the channel above
+    # ROWS
+    # A terminal is (net, x, y) where its stub starts. Every stub rises on Metal2 to the row's own
+    # channel above it, where each net has one Metal3 track.
     rows = []
     y_base = 0.0
     for block, block_rows in blocks.items():
@@ -274,9 +277,9 @@ def main(only):
             for group in row['groups']:
                 box(NWELL, group['x0'] - 0.62, y_base - 2.5, group['x1'] + 0.62, y_base + group['height'] + 0.9)
             rows.append(row)
-            y_base = draw_channel(row, box, rows) + 2.0
+            y_base = draw_channel(row, box) + 2.0
 
-    # capacitors
+    # CAPACITORS
     # A MIM may cover 5625 um2 at most (MIM.g), so a larger one is cut along its width into parallel
     # units whose bottom plates touch.
     capacitors, y_cap = [], 0.0
@@ -296,7 +299,8 @@ def main(only):
         capacitors.append((device['nets'][0], device['nets'][1], size, length, y_cap))
         y_cap += length + 4.0
 
-    # trunks
+    # TRUNKS
+    # A net on more than one channel, on a capacitor or at a port gets a Metal4 trunk at the right.
     spans = {}
     for row in rows:
         for net, track_y in row['tracks'].items():
@@ -304,15 +308,17 @@ def main(only):
     for top_net, bottom_net, size, length, y in capacitors:
         spans.setdefault(top_net, []).append(None)
         spans.setdefault(bottom_net, []).append(None)
-    x_trunk0 = max([r['x_max'] for r in rows] + [c[2] for c in capacitors]) + 3.0
-    trunks = {}
+    x_trunk = max([r['x_end'] for r in rows] + [c[2] for c in capacitors]) + 3.0
+    trunks, widths = {}, {}
     for net in sorted(spans, key=lambda n: (n not in ports, n)):
         if len(spans[net]) < 2 and net not in ports:
             continue
-        trunks[net] = x_trunk0 + len(trunks) * TRUNK_PITCH
+        widths[net] = WIDE_TRUNKS.get(net, 0.3)
+        trunks[net] = x_trunk + widths[net] / 2
+        x_trunk += widths[net] + TRUNK_SPACE
     y_top = max(y_base, y_cap)
     for net, x_trunk in trunks.items():
-        box(METAL4, x_trunk - 0.15, -2.0, x_trunk + 0.15, y_top)
+        box(METAL4, x_trunk - widths[net] / 2, -2.0, x_trunk + widths[net] / 2, y_top)
         for track_y in spans[net]:
             if track_y is None:
                 continue
@@ -334,14 +340,14 @@ def main(only):
         box(METAL5, x_top - 0.5, band - 0.5, x_top + 0.5, band + 0.5)
         box(VIA4, x_top - 0.095, band - 0.095, x_top + 0.095, band + 0.095)
 
-    # ports
+    # PORTS
     for net in ports:
         if net in trunks:
             x_trunk = trunks[net]
             box(METAL4_PIN, x_trunk - 0.15, y_top - 2.0, x_trunk + 0.15, y_top)
             top.add(gdstk.Label(net, (x_trunk, y_top - 1.0), layer=METAL4_PIN[0], texttype=METAL4_PIN[1]))
 
-    # generate and place the PCells
+    # PCELLS PLACED
     os.makedirs(CACHE, exist_ok=True)
     missing = [job for key, job in jobs.items() if not os.path.exists(os.path.join(CACHE, key + '.gds'))]
     if missing:
@@ -402,7 +408,7 @@ def draw_resistor(entry, neighbours, devices, block, row, x, y_base, pcell, plac
     row['x_end'] = x + len(columns) * RES_PITCH + DEVICE_GAP
 
 
-def draw_channel(row, box, rows):
+def draw_channel(row, box):
     nets = sorted({t[0] for t in row['terminals']})
     channel_y = row['y'] + row['height'] + 1.0
     row['tracks'] = {net: channel_y + 0.5 + i * TRACK_PITCH for i, net in enumerate(nets)}
@@ -419,7 +425,6 @@ def draw_channel(row, box, rows):
         track_y = row['tracks'][net]
         row['track_x0'][net] = min(positions) - 0.15
         box(METAL3, min(positions) - 0.15, track_y - 0.15, max(positions) + 0.15, track_y + 0.15)
-    row['x_max'] = row['x_end']
     return channel_y + 0.5 + len(nets) * TRACK_PITCH
 
 
@@ -427,4 +432,5 @@ if __name__ == '__main__':
     if len(sys.argv) > 2 and sys.argv[1] == '--pcells':
         run_pcells(sys.argv[2])
     else:
+        # with a block's name (bias, ea, gain, dis) only that block is drawn, as its own cell
         main(sys.argv[1].upper() if len(sys.argv) > 1 else None)
