@@ -25,7 +25,8 @@ Xprobe probe nb 0 0 sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 save v(vout) v(nb) i(vprobe)
 
 * FAST RAMP
-tran 50n 200u 0 50n
+* With 50 ns steps fast_cold stopped with "timestep too small" at 5.3 us, VIN near 1.9 V.
+tran 20n 200u 0 20n
 meas tran branch avg i(vprobe) from=190u to=200u
 meas tran settled avg v(vout) from=190u to=200u
 echo "ramp_us = 10"

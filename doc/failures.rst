@@ -537,3 +537,21 @@ The vin_step bench holds 20 mA at VIN = 1.3 V, where the gate sits near 0.1 V, a
 3.3 V in 1 us. The output rises to 2.03 V before the gate catches up, because the gate has to rise
 by 2.7 V and the amplifier starts from the bottom of its range. It settles within 0.11 % of
 1.2 V. Not fixed yet.
+
+Two capacitors were larger than one MIM may be
+----------------------------------------------
+
+The first drawing of the gain stage placed the schedule's 20 pF capacitor as one MIM 115 um square,
+and the kit's deck refused it (MIM.g, at most 5625 um2 a MIM). Cc1, 82 um square, is over the limit
+too. The layout script now cuts such a capacitor along its width into equal parallel units of the
+same length, four of 28.75 um by 115 um and two of 41 um by 82 um, whose bottom plates touch and
+whose top plates are joined on TopMetal1. LVS merges the units back into the schematic's device.
+
+The long start-up device was out of reach of a well tie
+-------------------------------------------------------
+
+MS2 in the bias block is 100 um long, and with the well ties drawn only as columns beside the
+devices its far end lay more than 20 um from one (LU.a). Every row now has a tie bar under it as
+well, ptap in the NMOS rows and ntap in each well, joined to the tie columns in Metal1. The ntap
+bar and a column each carry their own nBuLay, which left a notch under 1.5 um between them
+(NBL.b), so the script fills nBuLay between the two.
