@@ -528,7 +528,9 @@ The supply ramp stalled the simulator
 With steps up to 200 ns the dc, iq, dropout and startup benches stopped with "timestep too small"
 at 2 to 7 us, while VIN passed about 1.5 V, at slow_cold, fast_cold and fast_hot. With a largest
 step of 20 ns a copy of the fast_cold dc deck ran through. The four benches now take steps of at
-most 50 ns, and every corner run of them finishes.
+most 50 ns, and every corner run of them finishes. The core's own start-up bench, on the extracted
+core, still stopped at fast_cold with 50 ns steps (5.3 us, VIN near 1.9 V) and runs through with
+20 ns.
 
 VIN stepping out of dropout puts 2 V on the output
 --------------------------------------------------

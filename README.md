@@ -86,6 +86,38 @@ mismatch at slow_cold can still leave the amplifier without range. Some mismatch
 limit cycle of up to 13 mV at 10 and 20 mA. The causes and the attempts are in `doc/failures.rst`;
 the design-review findings and what their runs showed are in `doc/design_review.rst`.
 
+## The drawn core
+
+The reference, the amplifier, the gain stage and the discharge path are drawn as one cell,
+`ldo_core` (`cells/ldo_core.spice` connects the four blocks as the regulator does), by
+`layout/ldo_core.py`. `make layout` writes `build/gds/ldo_core.gds` and then measures LU.b and the
+wide-metal spaces with `ldopy/layout_rules.py`. The script reads the devices and their nets from
+the blocks' schematics and places them by hand:
+
+- every transistor is the kit's nmosHV or pmosHV PCell, in NMOS and PMOS rows with a ptap or ntap
+  bar under each row and tie columns about 12 um apart
+- the amplifier's input pair is a common centroid (MIS1, MIR1, MIR2, MIS2) between dummies, as is the
+  gain stage's second pair, and the mirrors are interdigitated units between dummies
+- every resistor is a chain of identical rppd or rhigh units with a dummy at each end of a group
+- every stub rises on Metal2 to a Metal3 track above its row, and a net that leaves its row runs on
+  a Metal4 trunk at the right, where the ports are labelled
+- the five MIM capacitors sit in a column over the devices, and Cc1 and the schedule's 20 pF are
+  cut into two and four parallel units because one MIM may cover 5625 um2 at most
+
+`signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, and runs `core_startup` on the
+extracted core with the pass device, the assist and 100 pF around it as in the regulator. From
+`signoff run signoff/ldo_core.toml` of commit fe2c87e on 25 December 2026 (01:20 UTC) and single
+runs of `signoff sim signoff/ldo_core.toml core_startup` at each corner after the bench's step was
+cut to 20 ns, because in that whole run the 10 us ramp at fast_cold had stopped with "timestep too
+small" at 5.3 us:
+
+| item | result |
+|---|---|
+| drc, lvs, pex | pass; 64,233 um2; 4.80 pF of wiring capacitance in all |
+| core_startup_bias, at least 1 uA | met: 3.77 uA at slow_cold, 5.51 at typ, 5.60 at slow_hot, 5.64 at fast_cold and 8.06 at fast_hot, the same after the 10 us and the 1 ms ramp (single runs, 01:24 to 01:37 UTC) |
+
+The regulator's own configuration still simulates the four blocks as schematics.
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on every machine of this kind, with
@@ -98,7 +130,8 @@ On a fresh machine, as root:
 | command | what it does |
 |---|---|
 | `make setup selftest` | the main job: the whole self-test at typ, every analog block as transistors and the sequencer in the loop; prints the count, the pass bit and the deviation |
-| `make setup test` | the tests: pytest on the measurement code, then `signoff run signoff/ldo.toml` whole |
+| `make setup test` | the tests: pytest on the measurement code, then `signoff run` whole on `signoff/ldo.toml` and `signoff/ldo_core.toml` |
+| `make layout` | the drawn core's GDS, and our own measure of LU.b and the wide-metal spaces |
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
@@ -118,7 +151,8 @@ each (the fast_cold run stopped early). While designing,
 | `benches/` | plain ngspice decks, one a row group of the specification |
 | `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
-| `model/`, `layout/` | not built yet: the Verilog-A model and the layout script of the core |
+| `layout/` | `ldo_core.py`, the gdstk script that draws the core from the kit's PCells |
+| `model/` | not built yet: the Verilog-A model |
 | `tests/` | pytest cases; self-made inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | design review, design failures, sequencer notes |
