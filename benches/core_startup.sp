@@ -17,7 +17,8 @@ Cl vout 0 100p
 
 * BIAS PROBE
 * A copy of the bias block's unit NMOS reads Iu from nb. Its drain is held at 1 V by an ideal source,
-* near the diode's own V_DS, so the copy carries the diode's current and loads only the gate of nb.
+* near the diode's own V_DS (nb is 0.83 V at typ), so the copy carries the diode's current and
+* loads nb with a gate only.
 Vprobe probe 0 1
 Xprobe probe nb 0 0 sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
@@ -29,10 +30,12 @@ save v(vout) v(nb) i(vprobe)
 tran 20n 200u 0 20n
 meas tran branch avg i(vprobe) from=190u to=200u
 meas tran settled avg v(vout) from=190u to=200u
+meas tran nb_level avg v(nb) from=190u to=200u
 echo "ramp_us = 10"
 let value = 1e6 * abs(branch)
 echo "bias_ua = $&value"
 echo "vout_v = $&settled"
+echo "nb_v = $&nb_level"
 
 * SLOW RAMP
 * The save list does not survive a reset.
