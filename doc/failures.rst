@@ -573,7 +573,9 @@ The supply ramp stalled the simulator
 With steps up to 200 ns the dc, iq, dropout and startup benches stopped with "timestep too small"
 at 2 to 7 us, while VIN passed about 1.5 V, at slow_cold, fast_cold and fast_hot. With a largest
 step of 20 ns a copy of the fast_cold dc deck ran through. The four benches now take steps of at
-most 50 ns, and every corner run of them finishes.
+most 50 ns, and every corner run of them finishes. The core's own start-up bench, on the extracted
+core, still stopped at fast_cold with 50 ns steps (5.3 us, VIN near 1.9 V) and runs through with
+20 ns.
 
 VIN stepping out of dropout puts 2 V on the output
 --------------------------------------------------
@@ -588,3 +590,21 @@ acts above about 60 mV of overshoot), took the peak at typ from 2.10 to 1.39 V, 
 then settled at 0.955 V instead of 1.2 V, and the load step at typ read 230.7 mV under and
 108.6 mV over (single runs of 25 December 2026). Some state of the assist holds the gate up once
 it has been driven, which these runs did not save; the pull-up is not taken.
+
+Two capacitors were larger than one MIM may be
+----------------------------------------------
+
+The first drawing of the gain stage placed the schedule's 20 pF capacitor as one MIM 115 um square,
+and the kit's deck refused it (MIM.g, at most 5625 um2 a MIM). Cc1, 82 um square, is over the limit
+too. The layout script now cuts such a capacitor along its width into equal parallel units of the
+same length, four of 28.75 um by 115 um and two of 41 um by 82 um, whose bottom plates touch and
+whose top plates are joined on TopMetal1. LVS merges the units back into the schematic's device.
+
+The long start-up device was out of reach of a well tie
+-------------------------------------------------------
+
+MS2 in the bias block is 100 um long, and with the well ties drawn only as columns beside the
+devices its far end lay more than 20 um from one (LU.a). Every row now has a tie bar under it as
+well, ptap in the NMOS rows and ntap in each well, joined to the tie columns in Metal1. The ntap
+bar and a column each carry their own nBuLay, which left a notch under 1.5 um between them
+(NBL.b), so the script fills nBuLay between the two.
