@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff sizing clean
+.PHONY: all setup tools selftest test pytest signoff sizing gds-rules clean
 
 all: rtl
 
@@ -40,6 +40,14 @@ pytest: $(VENV)/done
 
 signoff: $(VENV)/done rtl
 	$(SIGNOFF) run signoff/ldo.toml
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacings on the drawn core, measured by the project's own script beside the
+# kit's DRC deck. A missing GDS fails.
+CORE_GDS ?= build/gds/ldo_core.gds
+
+gds-rules: $(VENV)/done
+	$(PYTHON) -m ldopy.gds_rules $(CORE_GDS) --top ldo_core
 
 # SIZING TABLES
 sizing:

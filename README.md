@@ -116,7 +116,7 @@ each (the fast_cold run stopped early). While designing,
 | `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
 | `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
 | `benches/` | plain ngspice decks, one a row group of the specification |
-| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`) |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
 | `model/`, `layout/` | not built yet: the Verilog-A model and the layout script of the core |
 | `tests/` | pytest cases; self-made inputs in `tests/cases/` |
