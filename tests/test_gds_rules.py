@@ -87,11 +87,32 @@ def test_lu_b_takes_the_farthest_area(tmp_path, capsys, order):
     assert code == 0
 
 
-def test_nplus_inside_nwell_is_exempt(tmp_path, capsys):
-    shapes = nplus_and_tie(5) + [box("Activ", -40, 0, -39, 1), box("NWell", -41, -1, -38, 2)]
+@pytest.mark.parametrize("cover", ["NWell", "PWell.block", "nSD.block"])
+def test_covered_active_is_exempt(tmp_path, capsys, cover):
+    shapes = nplus_and_tie(5) + [box("Activ", -40, 0, -39, 1), box(cover, -41, -1, -38, 2)]
     code, values = figures(capsys, write(tmp_path, shapes))
     assert values["LU.b"] == pytest.approx(6.0, abs=1e-3)
     assert code == 0
+
+
+def test_pplus_in_nwell_is_no_tie(tmp_path, capsys):
+    shapes = nplus_and_tie(18) + [box("Activ", 3, 0, 4, 1), box("pSD", 3, 0, 4, 1), box("NWell", 2, -1, 5, 2)]
+    code, values = figures(capsys, write(tmp_path, shapes))
+    assert values["LU.b"] == pytest.approx(19.0, abs=1e-3)
+    assert code == 0
+
+
+def test_farthest_point_inside_the_area(tmp_path, capsys):
+    # a 30 um square of N+ in a tie ring 1 um away is farthest from it at its centre, 16 um in
+    ring = [box("Activ", -3, -3, 33, -1), box("Activ", -3, 31, 33, 33), box("Activ", -3, -1, -1, 31),
+            box("Activ", 31, -1, 33, 31), box("pSD", -3.5, -3.5, 33.5, -0.5), box("pSD", -3.5, 30.5, 33.5, 33.5),
+            box("pSD", -3.5, -0.5, -0.5, 30.5), box("pSD", 30.5, -0.5, 33.5, 30.5)]
+    shapes = ring + [box("Activ", 0, 0, 30, 30), box("Metal1", 0, 40, 0.2, 40.2)]
+    code, values = figures(capsys, write(tmp_path, shapes))
+    assert values["LU.b"] == pytest.approx(16.0, abs=1e-3)
+    assert code == 0
+    gds_rules.main([str(tmp_path / "case.gds")])
+    assert "LU.b = 16.000 um at (15.000, 15.000)" in capsys.readouterr().out
 
 
 def test_references_and_arrays_are_flattened(tmp_path, capsys):
@@ -129,6 +150,8 @@ def test_metal1_wide_space(tmp_path, capsys, space, code):
     assert values["M1.e"] == pytest.approx(space, abs=1e-3)
     assert values["M1.f"] is None
     assert result == code
+    gds_rules.main([str(tmp_path / "case.gds")])
+    assert f"M1.e = {space:.3f} um at (1.000, {0.5 + space / 2:.3f})" in capsys.readouterr().out
 
 
 def test_metal1_short_run_is_exempt(tmp_path, capsys):
