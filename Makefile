@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff layout crossings selftest-mismatch sizing clean
+.PHONY: all setup tools selftest test pytest signoff layout gds-rules crossings selftest-mismatch sizing clean
 
 all: rtl
 
@@ -45,12 +45,14 @@ signoff: $(VENV)/done rtl layout
 # LAYOUT
 # The drawn core. The kit's PCells run under KLayout's Python, PYTHON_EXE. LU.b and the wide-metal
 # spaces are measured by our own script as well as by the kit's deck.
+CORE_GDS ?= build/gds/ldo_core.gds
+
 layout: build/gds/ldo_core.gds
 
 build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_bias.spice cells/ldo_ea.spice \
                         cells/ldo_gain.spice cells/ldo_discharge.spice | $(VENV)/done
 	$(PYTHON) layout/ldo_core.py
-	$(PYTHON) -m ldopy.layout_rules $@ ldo_core
+	$(PYTHON) -m ldopy.gds_rules $@ --top ldo_core
 
 # CROSSINGS
 # Outside CI: the short benches once at each crossing corner of signoff/crossings.toml, two at a time.
@@ -74,6 +76,12 @@ SAMPLES ?= 30
 selftest-mismatch: $(VENV)/done rtl
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/selftest_mismatch.toml selftest --corner slow_cold,fast_cold \
 	  --samples $(SAMPLES) -j 2 --out build/selftest_mismatch
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacings on a GDS, measured by the project's own script beside the kit's
+# DRC deck. A missing GDS fails.
+gds-rules: $(VENV)/done
+	$(PYTHON) -m ldopy.gds_rules $(CORE_GDS) --top ldo_core
 
 # SIZING TABLES
 sizing:

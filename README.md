@@ -91,7 +91,7 @@ the design-review findings and what their runs showed are in `doc/design_review.
 The reference, the amplifier, the gain stage and the discharge path are drawn as one cell,
 `ldo_core` (`cells/ldo_core.spice` connects the four blocks as the regulator does), by
 `layout/ldo_core.py`. `make layout` writes `build/gds/ldo_core.gds` and then measures LU.b and the
-wide-metal spaces with `ldopy/layout_rules.py`. The script reads the devices and their nets from
+wide-metal spaces with `ldopy/gds_rules.py` (also `make gds-rules`). The script reads the devices and their nets from
 the blocks' schematics and places them by hand:
 
 - every transistor is the kit's nmosHV or pmosHV PCell, in NMOS and PMOS rows with a ptap or ntap
@@ -149,7 +149,7 @@ each (the fast_cold run stopped early). While designing,
 | `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
 | `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
 | `benches/` | plain ngspice decks, one a row group of the specification |
-| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`) |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
 | `layout/` | `ldo_core.py`, the gdstk script that draws the core from the kit's PCells |
 | `model/` | not built yet: the Verilog-A model |
