@@ -20,7 +20,8 @@ Xleak sup 0 sup hold ldo_pass
 Vhold hold 0 pwl(0 0 5u 1.2)
 
 .control
-save v(vout) v(vin) v(xdut.gate) v(xdut.ea) v(xdut.xea.dm)
+* The extracted core names a block's inner net with an underscore (xea_dm for xea.dm).
+save v(vout) v(vin) v(xdut.gate) v(xdut.xcore.ea) v(xdut.xcore.xea_dm)
 save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
@@ -42,7 +43,7 @@ meas tran pp10 pp v(vout) from=108u to=111u
 meas tran pp20 pp v(vout) from=130u to=133u
 
 * AMPLIFIER BALANCE
-let balance = v(xdut.ea) - v(xdut.xea.dm)
+let balance = v(xdut.xcore.ea) - v(xdut.xcore.xea_dm)
 meas tran balance0 avg balance from=40u to=45u
 meas tran balance20 avg balance from=130u to=133u
 

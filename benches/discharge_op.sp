@@ -8,8 +8,21 @@ Rsup sup vin 0.5
 Vr ref 0 {vref}
 Rref ref vref 10k
 
+* REGULATOR FROM THE CORE'S SCHEMATIC BLOCKS
+* The figures below are the devices' own operating-point parameters, and the extracted core carries
+* no device names. Its extraction adds only capacitance, so the DC point is the schematic's, and the
+* bench joins the core's four blocks as cells/ldo_core.spice does.
+.subckt ldo_blocks vin vss vref vout vsense nb
+Xbias vin vss nb pb ldo_bias
+Xea vin vss nb pb vref vsense ea excess ldo_ea
+Xgain vin vss nb pb ea vsense vref gate vout pr ldo_gain
+Xdis vin vss nb pb vsense gate pr vout ldo_discharge
+Xpass vin vss gate vout ldo_pass
+Xassist vin vss nb pb excess vout ldo_assist
+.ends ldo_blocks
+
 * REGULATOR AND LOAD
-Xdut vin 0 vref vout vout nb ldo
+Xdut vin 0 vref vout vout nb ldo_blocks
 Cl vout 0 100p
 Iload vout 0 pwl(0 0 45u 0 50u 20m)
 

@@ -14,27 +14,22 @@ Iload load_node 0 pwl(0 0 5u 0 6u 20m 25u 20m 26u 0 38u 0 39u 20m)
 .tran 2n 50u
 
 .control
-save vout i(vload) xdut.gate @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xdis.xmf.nsg13_hv_nmos[ids]
+save vout i(vload) xdut.gate @n.xdut.xpass.xmp.nsg13_hv_pmos[ids]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 run
 wrdata step.txt v(vout) i(vload)
 meas tran vout_10us_after_release find v(vout) at=36u
 
 * FIRST 20 NS OF THE RISING EDGE
-* Pass current 20 ns into the edge against the load's 0.4 mA then, and Mf's peak current over the
-* first 200 ns.
+* Pass current 20 ns into the edge against the load's 0.4 mA then. Mf lies in the drawn core, whose
+* extracted devices carry no names, so its current is not read here.
 let pass = abs(@n.xdut.xpass.xmp.nsg13_hv_pmos[ids])
-let mf = abs(@n.xdut.xdis.xmf.nsg13_hv_nmos[ids])
 meas tran pass_before avg pass from=4u to=5u
 meas tran pass_20ns find pass at=5.02u
-meas tran mf_before avg mf from=4u to=5u
-meas tran mf_peak max mf from=5u to=5.2u
 meas tran gate_drop_20ns find v(xdut.gate) at=5.02u
 meas tran gate_before avg v(xdut.gate) from=4u to=5u
 let value = 1e6*(pass_20ns - pass_before)
 echo "pass_rise_20ns_ua = $&value"
-let value = 1e6*(mf_peak - mf_before)
-echo "mf_extra_peak_ua = $&value"
 let value = 1000*(gate_before - gate_drop_20ns)
 echo "gate_drop_20ns_mv = $&value"
 

@@ -608,3 +608,22 @@ devices its far end lay more than 20 um from one (LU.a). Every row now has a tie
 well, ptap in the NMOS rows and ntap in each well, joined to the tie columns in Metal1. The ntap
 bar and a column each carry their own nBuLay, which left a notch under 1.5 um between them
 (NBL.b), so the script fills nBuLay between the two.
+
+The drawn core's wiring cost margin
+-----------------------------------
+
+With the core drawn at a 0.7 um track pitch and 0.5 um between trunks, the extracted core read
+40.2 degrees at 1 mA at typ (49.1 on the schematic) and 81.2 mV of undershoot (67.3 mV). The
+extraction held 50 to 120 fF between neighbouring tracks of sensitive nets (gate and nb 70 fF,
+vref and vsense 65 fF, the fast pair's mirror nodes 65 fF), because every net of a row runs on its
+own track of the row's channel beside the others. At a 1.4 um pitch with 2 um between trunks typ
+read 48.3 degrees and 72.5 mV, and at 2 um and 3 um 49.1 degrees and 71.8 mV, where what is left
+is mostly capacitance to ground (gb 238 fF, gate 152 fF, ea 128 fF). The wider channels take the
+core from 64,233 to 150,240 um2. With the core extracted at 2 um the loop reads 42.8 degrees at
+slow_cold and 41.4 at fast_cold, the overshoot 82.2 mV at slow_hot and the undershoot 100.7 and
+84.9 mV at slow_hot and fast_hot, while slow_cold's undershoot falls from 106.9 to 76.7 mV. A
+0.3 pF Cc2 with 4.4 pF on ea raised slow_cold's margin to 49.6 and fast_cold's to 42.7 degrees but
+moved slow_cold's undershoot to 84.5 mV and slow_hot's overshoot to 87.0 mV, so the circuit keeps
+its values. Runs: ``signoff sim`` of one bench at one corner on copies of the working tree, 25
+December 2026, 01:50 to 02:20 UTC. Shielding the gate, vsense, vref and ea tracks with ground
+tracks, and a more compact placement, are what is left to try.

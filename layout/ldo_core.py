@@ -21,8 +21,8 @@ METAL4_PIN = (50, 2)
 DEVICE_GAP = 1.0
 WELL_GAP = 4.0          # separate wells are 1.8 um apart at least (NW.b1)
 TIE_EVERY = 12.0        # keeps every N+ and P+ area well inside 20 um of a tie (LU.a, LU.b)
-TRACK_PITCH = 0.7
-TRUNK_SPACE = 0.5
+TRACK_PITCH = 2.0          # coupling between tracks at 0.7 um cost the loop 9 degrees at typ
+TRUNK_SPACE = 3.0
 RES_PITCH = 2.0
 WIDE_TRUNKS = {'vin': 1.5, 'vss': 1.5, 'vout': 1.5, 'gate': 1.0}   # the dump's and the gate's currents
 

@@ -11,7 +11,7 @@ import numpy as np
 from ldopy.gmid import SizingError, spiceinit_text
 from ldopy.loopmodel import LoopModelError, LoopParameters
 from ldopy.measure import MeasureError, ProbeRun, loop_gain_tian, margins
-from ldopy.netlist import (REGULATOR, REGULATOR_INSTANCE, ROOT, SUPPLIES, TOP, find_roles, flatten, is_mos,
+from ldopy.netlist import (NET_PATHS, REGULATOR, REGULATOR_INSTANCE, ROOT, SUPPLIES, TOP, find_roles, flatten, is_mos,
                            read_subcircuits)
 from ldopy.post import LOOP_CURRENT_PREFIX, LOOP_VECTORS
 from ldopy.waveform import WaveformError, read_wrdata
@@ -105,7 +105,7 @@ def spice_net(net):
         return "0"
     if net in ("vin", "vref", "vout", "vsense", "nb"):
         return net
-    return f"{REGULATOR_INSTANCE}.{net}"
+    return f"{REGULATOR_INSTANCE}.{NET_PATHS.get(net, net)}"
 
 
 def operating_point_deck(corner, load, devices, nets, pdk_root, transient=False):
@@ -124,7 +124,7 @@ def operating_point_deck(corner, load, devices, nets, pdk_root, transient=False)
               "Vx vsense vout 0",
               "Ix 0 vout 0"]
     if not transient:
-        lines.append(".nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.gate)={vdd-0.7} v(xdut.ea)=1.1 v(nb)=0.85 "
+        lines.append(".nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.gate)={vdd-0.7} v(xdut.xcore.ea)=1.1 v(nb)=0.85 "
                      "v(xdut.pb)={vdd-0.95}")
 
     vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES[device.kind]]

@@ -15,6 +15,10 @@ KIT_DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "resistor
                "rsil": "resistor", "cap_cmim": "capacitor"}
 REGULATOR = "ldo"
 REGULATOR_INSTANCE = "xdut"
+# The drawn core only groups blocks, so its inner nets keep the names that they have in ldo, and
+# NET_PATHS holds where ngspice finds them.
+TRANSPARENT = {"ldo_core"}
+NET_PATHS = {}
 SUPPLIES = {"vin", "vss", "vref", "nb", "pb"}
 
 
@@ -106,12 +110,15 @@ def flatten(subcircuits, name=REGULATOR):
         raise LoopModelError(f"no subcircuit {name} in the netlist")
     devices = []
 
-    def expand(cell, prefix, mapping):
+    def expand(cell, prefix, mapping, net_prefix):
         ports, instances = subcircuits[cell]
         for words in instances:
             nodes = [word for word in words[1:] if "=" not in word]
             model, nodes = nodes[-1], nodes[:-1]
-            nets = tuple(mapping.get(node, prefix + node) for node in nodes)
+            nets = tuple(mapping.get(node, net_prefix + node) for node in nodes)
+            for node in nodes:
+                if node not in mapping and net_prefix != prefix:
+                    NET_PATHS[net_prefix + node] = prefix + node
             path = prefix + words[0]
             if model in KIT_DEVICES:
                 kind = KIT_DEVICES[model]
@@ -120,12 +127,14 @@ def flatten(subcircuits, name=REGULATOR):
                 inner_ports = subcircuits[model][0]
                 if len(inner_ports) != len(nets):
                     raise LoopModelError(f"{path}: {len(nets)} nodes for {model}'s {len(inner_ports)} ports")
-                expand(model, path + ".", dict(zip(inner_ports, nets)))
+                inner_prefix = net_prefix if model in TRANSPARENT else net_prefix + words[0] + "."
+                expand(model, path + ".", dict(zip(inner_ports, nets)), inner_prefix)
             else:
                 raise LoopModelError(f"{path}: unknown subcircuit or device {model}")
 
     ports = subcircuits[name][0]
-    expand(name, "", {port: port for port in ports})
+    NET_PATHS.clear()
+    expand(name, "", {port: port for port in ports}, "")
     return devices
 
 

@@ -42,12 +42,12 @@ def test_the_project_regulator_has_every_role():
     roles = find_roles(devices)
     found = {role: [str(device) for device in devices] for role, devices in roles.devices.items()}
     assert found["pass"] == ["xpass.xmp"]
-    assert found["cc1"] == ["xdis.xcc1"]
-    assert found["mf"] == ["xdis.xmf"] and found["dump"] == ["xdis.xmd"]
-    assert found["gate_diode"] == ["xdis.xma"] and found["dump_diode"] == ["xdis.xmx"]
-    assert found["replica"] == ["xdis.xmfr"] and found["replica_out"] == ["xdis.xmpfo"]
-    assert found["fast_plus"] == ["xgain.xmgp"] and found["fast_minus"] == ["xgain.xmgm"]
-    assert found["inputs"] == ["xea.xmis1", "xea.xmis2"] and found["mirror"] == ["xea.xmmo"]
+    assert found["cc1"] == ["xcore.xdis.xcc1"]
+    assert found["mf"] == ["xcore.xdis.xmf"] and found["dump"] == ["xcore.xdis.xmd"]
+    assert found["gate_diode"] == ["xcore.xdis.xma"] and found["dump_diode"] == ["xcore.xdis.xmx"]
+    assert found["replica"] == ["xcore.xdis.xmfr"] and found["replica_out"] == ["xcore.xdis.xmpfo"]
+    assert found["fast_plus"] == ["xcore.xgain.xmgp"] and found["fast_minus"] == ["xcore.xgain.xmgm"]
+    assert found["inputs"] == ["xcore.xea.xmis1", "xcore.xea.xmis2"] and found["mirror"] == ["xcore.xea.xmmo"]
     assert len(found["mc3"]) == 4
     assert {roles.nets[node] for node in ("gf", "gx", "base", "gk")} == {"xdis.ca", "xdis.cx", "xdis.vbase",
                                                                           "xdis.kx"}
