@@ -411,3 +411,92 @@ def find_roles(devices):
         nets["gk"] = gk
     roles.nets = nets
     return roles
+
+
+# WHOLE DECKS
+# A simulated deck is read whole, every element at every level, for the stress report. Kit
+# devices are leaves, and every other element letter must be one the report knows.
+
+KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_PASSIVES = {"cap_cmim": "capacitor", "cap_rfcmim": "capacitor", "rppd": "resistor", "rhigh": "resistor",
+                "rsil": "resistor"}
+SOURCE_LETTERS = set("rclvibefgh")     # first two nodes are nets; ideal parts of the bench
+GROUNDS = {"0", "gnd"}
+
+
+@dataclass(frozen=True)
+class Element:
+    """One device of a flattened deck, with its nets as ngspice names them."""
+    path: str       # instance path from the top, e.g. xdut.xldo.xpass.xmp
+    kind: str       # kit model name, or the element letter of an ideal part
+    nets: tuple     # d g s b for MOS, the two ends of a passive or an ideal part
+
+    def __str__(self):
+        return self.path
+
+
+def read_deck(path):
+    """Subcircuits and top-level element lines of a deck, its title and control block left out."""
+    path = Path(path)
+    statements = _statements(path)
+    title = path.read_text().splitlines()[0].strip() if path.is_file() else ""
+    if statements and title and not title.startswith("*"):
+        statements = statements[1:]
+    subcircuits, top, current, control = {}, [], None, False
+    for line in statements:
+        words = line.lower().split()
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif control or words[0].startswith("."):
+            if words[0] == ".subckt":
+                current = words[1]
+                subcircuits[current] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
+            elif words[0] == ".ends":
+                current = None
+        elif current:
+            subcircuits[current][1].append(words)
+        else:
+            top.append(words)
+    return subcircuits, top
+
+
+def flatten_deck(subcircuits, top):
+    """Kit devices and ideal parts of a whole deck, hierarchy expanded."""
+    elements = []
+
+    def expand(lines, prefix, mapping):
+        for words in lines:
+            path = prefix + words[0]
+            letter = words[0][0]
+            nodes = [word for word in words[1:] if "=" not in word]
+            if "params:" in nodes:
+                nodes = nodes[:nodes.index("params:")]
+
+            def net(node):
+                return node if node in GROUNDS else mapping.get(node, prefix + node)
+
+            if letter == "x":
+                model, nodes = nodes[-1], nodes[:-1]
+                nets = tuple(map(net, nodes))
+                if model in KIT_MOS and len(nets) == 4:
+                    elements.append(Element(path, model, nets))
+                elif model in KIT_PASSIVES and len(nets) >= 2:
+                    elements.append(Element(path, model, nets[:2]))
+                elif model in subcircuits:
+                    ports = subcircuits[model][0]
+                    if len(ports) != len(nets):
+                        raise LoopModelError(f"{path}: {len(nets)} nodes for {model}'s {len(ports)} ports")
+                    expand(subcircuits[model][1], path + ".", dict(zip(ports, nets)))
+                else:
+                    raise LoopModelError(f"{path}: unknown subcircuit or device {model}: {' '.join(words)}")
+            elif letter == "m" and len(nodes) >= 5:
+                elements.append(Element(path, nodes[4], tuple(map(net, nodes[:4]))))
+            elif letter in SOURCE_LETTERS and len(nodes) >= 2:
+                elements.append(Element(path, letter, tuple(map(net, nodes[:2]))))
+            elif letter not in "ak":
+                raise LoopModelError(f"{path}: device line not understood: {' '.join(words)}")
+
+    expand(top, "", {})
+    return elements

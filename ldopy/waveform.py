@@ -128,3 +128,40 @@ def _names_from_header(path, header, is_complex):
     if not names:
         raise WaveformError(f"{path}: header names no vector")
     return names
+
+
+def read_raw(path):
+    """Read the first plot of an ngspice binary raw file, vectors named without v()."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    data = path.read_bytes()
+    end = data.find(b"Binary:\n")
+    if end < 0:
+        raise WaveformError(f"{path}: not a binary raw file")
+    header = data[:end].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1].lower() for row in header[number + 1:] if row.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    if "real" not in fields.get("Flags", "") or not names:
+        raise WaveformError(f"{path}: only real plots with variables are read")
+    points = int(fields.get("No. Points", "0"))
+    if int(fields.get("No. Variables", "0")) != len(names):
+        raise WaveformError(f"{path}: {len(names)} variables listed against {fields.get('No. Variables')}")
+    if len(data) < end + len("Binary:\n") + 8 * points * len(names):
+        raise WaveformError(f"{path}: shorter than its {points} points")
+    values = np.frombuffer(data, dtype="<f8", count=points * len(names), offset=end + len("Binary:\n"))
+    values = values.reshape(points, len(names))
+    vectors = {}
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = values[:, column]
+    wave = Waveform(path, vectors.pop(names[0]), vectors)
+    wave.scale_name = names[0]
+    return wave
