@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff sizing clean
+.PHONY: all setup tools selftest test pytest signoff sizing stress clean
 
 all: rtl
 
@@ -40,6 +40,23 @@ pytest: $(VENV)/done
 
 signoff: $(VENV)/done rtl
 	$(SIGNOFF) run signoff/ldo.toml
+
+# STRESS REPORT
+# Outside CI. Both corners of a bench run side by side in one signoff call, and the stress
+# reruns are two at a time. The self-test at fast_cold stops early, so the target fails after
+# every report has been printed.
+STRESS_BENCHES := startup selftest
+STRESS_CORNERS := fast_cold fast_hot
+STRESS_RUNS := $(foreach bench,$(STRESS_BENCHES),$(foreach corner,$(STRESS_CORNERS),stress-$(bench)-$(corner)))
+.PHONY: $(STRESS_RUNS)
+
+stress: $(VENV)/done rtl
+	-$(SIGNOFF) sim signoff/ldo.toml startup --corner fast_cold,fast_hot --samples 0 -j 2
+	-$(SIGNOFF) sim signoff/ldo.toml selftest --corner fast_cold,fast_hot --samples 0 -j 2
+	$(MAKE) -k -j 2 $(STRESS_RUNS)
+
+$(STRESS_RUNS): stress-%:
+	$(PYTHON) -m ldopy.stress build/signoff/ldo.sim.$(word 1,$(subst -, ,$*))/spec/$(subst -,/,$*) --list 3.0
 
 # SIZING TABLES
 sizing:
