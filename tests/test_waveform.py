@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ldopy.waveform import WaveformError, read_wrdata
+from ldopy.waveform import WaveformError, read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -127,3 +127,25 @@ def test_unknown_vector():
 
 def test_error_is_a_value_error():
     assert issubclass(WaveformError, ValueError)
+
+
+# BINARY RAW FILES
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: case", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_raw_vectors_by_name(tmp_path):
+    write_raw(tmp_path / "run.raw", ["time", "v(a)", "v(xdut.b)"], [[0, 1, 2], [1e-6, 3, 4]])
+    wave = read_raw(tmp_path / "run.raw")
+    assert wave.scale_name == "time" and list(wave.scale) == [0, 1e-6]
+    assert wave.names == ["a", "xdut.b"] and list(wave["xdut.b"]) == [2, 4]
+
+
+def test_raw_shorter_than_its_points(tmp_path):
+    write_raw(tmp_path / "run.raw", ["time", "v(a)"], [[0, 1], [1e-6, 3]], points=3)
+    with pytest.raises(WaveformError, match="shorter than its 3 points"):
+        read_raw(tmp_path / "run.raw")
