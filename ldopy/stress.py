@@ -18,6 +18,7 @@ OUT = ROOT / "build" / "stress"
 DECK = "stress.sp"
 LOG = "stress.log"
 CSV_FILE = "stress.csv"
+NETS_FILE = "nets.csv"
 RAIL = "vin"
 LIMITS = (3.0, 3.3)                 # V, the models' SOA flag and the process rating of V_GS
 POWERED = 0.99                      # fraction of the rail's final value that counts as powered up
@@ -180,24 +181,22 @@ def device_stress(elements, waves):
 
 
 def excursions(elements, waves, rail=RAIL):
-    """Worst net of a kit device above the rail and below ground, over the whole run and once the
-    rail is up: (span, side, volts, net, time, transient) for each."""
+    """Largest excursion of each net of a kit device above the rail and below ground, over the
+    whole run and once the rail is up, as net to {(span, side): (volts, time, transient)}."""
     kit = [element for element in elements if len(element.nets) == 4 or element.kind in KIT_PASSIVES]
     nets = sorted({net for element in kit for net in element.nets} - GROUNDS - {rail})
-    results = []
-    for span in ("whole run", "powered"):
-        for side in ("above VIN", "below ground"):
-            best = (-np.inf, "", 0.0, 0)
-            for index, wave in enumerate(waves, 1):
-                supply = voltage(wave, rail)
-                powered = supply >= POWERED * supply.max() if span == "powered" else np.full(len(wave), True)
-                for net in nets:
-                    values = voltage(wave, net)
-                    excess = np.where(powered, values - supply if side == "above VIN" else -values, -np.inf)
+    results = {net: {} for net in nets}
+    for index, wave in enumerate(waves, 1):
+        supply = voltage(wave, rail)
+        spans = {"whole run": np.full(len(wave), True), "powered": supply >= POWERED * supply.max()}
+        for net in nets:
+            values = voltage(wave, net)
+            for span, mask in spans.items():
+                for side, excess in (("above VIN", values - supply), ("below ground", -values)):
+                    excess = np.where(mask, excess, -np.inf)
                     at = int(np.argmax(excess))
-                    if excess[at] > best[0]:
-                        best = (float(excess[at]), net, float(wave.scale[at]), index)
-            results.append((span, side) + best)
+                    if excess[at] > results[net].get((span, side), (-np.inf,))[0]:
+                        results[net][(span, side)] = (float(excess[at]), float(wave.scale[at]), index)
     return results
 
 
@@ -213,6 +212,16 @@ def si_time(seconds):
 LABELS = {"vgs": "|V_GS|", "vgd": "|V_GD|", "vds": "|V_DS|", "v": "|V|"}
 
 
+def over_limit(rows, limit, quantity):
+    """MOS whose largest quantity exceeds limit, counted by the block that holds them."""
+    devices = sorted({row[0] for row in rows if row[2] == quantity and row[3] > limit})
+    blocks = {}
+    for device in devices:
+        block = device.rpartition(".")[0] or "top"
+        blocks[block] = blocks.get(block, 0) + 1
+    return devices, blocks
+
+
 def report(name, rows, ends, stops, swings, limits=LIMITS):
     lines = []
     if stops:
@@ -221,23 +230,37 @@ def report(name, rows, ends, stops, swings, limits=LIMITS):
                      "the figures cover only what was simulated")
     else:
         lines.append(f"{name}: complete, {len(ends)} transient(s) to {', '.join(map(si_time, ends))}")
+
+    # WORST DEVICE OF EACH KIND
     lines.append(f"{'kind':14s} {'quantity':8s} {'worst':>8s}  {'time':>10s}  tran  device")
-    kinds = sorted({row[1] for row in rows})
-    for kind in kinds:
+    for kind in sorted({row[1] for row in rows}):
         for quantity in LABELS:
             picked = [row for row in rows if row[1] == kind and row[2] == quantity]
             if picked:
                 path, _, _, value, time, index = max(picked, key=lambda row: row[3])
-                lines.append(f"{kind:14s} {LABELS[quantity]:8s} {value:7.3f} V  {si_time(time):>10s}  {index:4d}  {path}")
-    for span, side, value, net, time, index in swings:
-        where = f"on {net} at {si_time(time)} (transient {index})"
-        if value > 0:
-            lines.append(f"largest excursion {side}, {span}: {value * 1e3:.1f} mV {where}")
-        else:
-            lines.append(f"no excursion {side}, {span}: the closest net stays {-value * 1e3:.1f} mV inside, {where}")
+                lines.append(f"{kind:14s} {LABELS[quantity]:8s} {value:7.3f} V  {si_time(time):>10s}  {index:4d}  "
+                             f"{path}")
+
+    # NETS BEYOND THE RAILS
+    for span in ("whole run", "powered"):
+        for side in ("above VIN", "below ground"):
+            net, (value, time, index) = max(((net, found[(span, side)]) for net, found in swings.items()),
+                                            key=lambda item: item[1][0])
+            where = f"on {net} at {si_time(time)} (transient {index})"
+            if value > 0:
+                beyond = sum(found[(span, side)][0] > 0.1 for found in swings.values())
+                lines.append(f"largest excursion {side}, {span}: {value * 1e3:.1f} mV {where}; "
+                             f"{beyond} nets beyond by more than 100 mV")
+            else:
+                lines.append(f"no excursion {side}, {span}: the closest net stays {-value * 1e3:.1f} mV inside, "
+                             f"{where}")
+
+    # MOS OVER THE LIMITS
     for limit in limits:
-        over = sorted({row[0] for row in rows if row[2] in ("vgs", "vgd") and row[3] > limit})
-        lines.append(f"MOS over {limit} V in |V_GS| or |V_GD|: {len(over)}")
+        for quantity in ("vgs", "vgd"):
+            devices, blocks = over_limit(rows, limit, quantity)
+            counts = ", ".join(f"{block} {count}" for block, count in sorted(blocks.items()))
+            lines.append(f"MOS over {limit} V in {LABELS[quantity]}: {len(devices)}" + (f" ({counts})" if counts else ""))
     return "\n".join(lines)
 
 
@@ -247,6 +270,15 @@ def write_csv(path, rows, status):
         writer.writerow(["device", "kind", "quantity", "worst_v", "time_s", "transient", "run"])
         for path_name, kind, quantity, value, time, index in rows:
             writer.writerow([path_name, kind, quantity, f"{value:.6g}", f"{time:.6g}", index, status])
+
+
+def write_nets_csv(path, swings, status):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["net", "span", "side", "worst_v", "time_s", "transient", "run"])
+        for net, found in swings.items():
+            for (span, side), (value, time, index) in found.items():
+                writer.writerow([net, span, side, f"{value:.6g}", f"{time:.6g}", index, status])
 
 
 def main(argv=None):
@@ -284,6 +316,7 @@ def main(argv=None):
 
     status = "complete" if not stops else f"stopped at {stops[0][1]:.6g} s of {stops[0][2]:.6g} s"
     write_csv(out / CSV_FILE, rows, status)
+    write_nets_csv(out / NETS_FILE, swings, status)
     print(report(name, rows, ends, stops, swings))
     if stops:
         print(f"ngspice: {stop_message(out / LOG)}")
@@ -292,7 +325,7 @@ def main(argv=None):
             values = {row[2]: row[3] for row in rows if row[0] == path_name}
             print(f"  {path_name}: |V_GS| {values['vgs']:.3f} V, |V_GD| {values['vgd']:.3f} V, "
                   f"|V_DS| {values['vds']:.3f} V")
-    print(f"every device: {out / CSV_FILE}")
+    print(f"every device: {out / CSV_FILE}, every net: {out / NETS_FILE}")
     return 1 if stops else 0
 
 

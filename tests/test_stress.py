@@ -102,7 +102,7 @@ def test_known_answers_of_the_pair(tmp_path, capsys):
     assert "complete, 1 transient(s) to 6 us" in printed
     assert "largest excursion above VIN, powered: 300.0 mV on h at 5 us" in printed
     assert "largest excursion below ground, powered: 200.0 mV on a at 3 us" in printed
-    assert "MOS over 3.3 V in |V_GS| or |V_GD|: 2" in printed
+    assert "MOS over 3.3 V in |V_GD|: 2 (xdut 2)" in printed
 
 
 @needs_ngspice
