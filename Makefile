@@ -56,7 +56,7 @@ stress: $(VENV)/done rtl
 	$(MAKE) -k -j 2 $(STRESS_RUNS)
 
 $(STRESS_RUNS): stress-%:
-	$(PYTHON) -m ldopy.stress build/signoff/ldo.sim.$(word 1,$(subst -, ,$*))/spec/$(subst -,/,$*) --list 3.0
+	$(PYTHON) -m ldopy.stress build/signoff/ldo.sim.$(word 1,$(subst -, ,$*))/spec/$(subst -,/,$*)
 
 # SIZING TABLES
 sizing:
