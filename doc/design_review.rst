@@ -86,7 +86,7 @@ Findings on the plan
      - reliability, not checked by signoff
      - Kept, as the kit's I/O cells do. No node goes beyond the rails.
      - stress script over the fast-corner selftest and startup runs
-     - Not built yet (listed in the open items).
+     - ``make stress`` of 25 December 2026 (Device stress): of 343 MOS, 99 pass 3.3 V in abs(V_GS) and 144 in abs(V_GD), up to 4.04 V, and none lies between 3.0 and 3.3 V. The regulator's nets stay within 15 mV of the rails, but the latches' dp and dn rise 0.88 V above VIN at each clock edge and the level-up shifters' inner nodes dip 0.45 V under ground, so the condition of the fix does not hold for the self-test circuits (open item). The self-test at fast_cold is covered only to 66.54 us, where the bench stops.
    * - DR10
      - A Kc fault can't fail model agreement, and a schematic-only Cc1 fault never reaches the step
        rows once the core is extracted.

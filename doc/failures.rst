@@ -568,3 +568,15 @@ The vin_step bench holds 20 mA at VIN = 1.3 V, where the gate sits near 0.1 V, a
 3.3 V in 1 us. The output rises to 2.03 V before the gate catches up, because the gate has to rise
 by 2.7 V and the amplifier starts from the bottom of its range. It settles within 0.11 % of
 1.2 V. Not fixed yet.
+
+Self-test nodes beyond the rails at 3.6 V
+-----------------------------------------
+
+The stress runs of the selftest bench at fast_cold and fast_hot (``make stress``, 25 December
+2026) show the latches' dp and dn 0.76 to 0.88 V above VIN at every rising edge of ck, for a
+fraction of a nanosecond each. ck rises to 3.6 V in about 0.3 ns while both nodes sit precharged
+at VIN, and lifts them before the tail pulls them down. The level-up shifters' n1 and n2 dip 0.18
+to 0.45 V under ground when their 1.2 V input falls in about 0.1 ns. The regulator's own nets stay
+within 15 mV of the rails. This breaks the condition under which the design review kept
+rail-to-rail gates at 3.6 V, and puts 4.0 V on gates and 4.44 V across the latch's input pair. A
+slower ck edge and slower level-up inputs are the first things to try. Not fixed yet.

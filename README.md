@@ -99,6 +99,7 @@ On a fresh machine, as root:
 |---|---|
 | `make setup selftest` | the main job: the whole self-test at typ, every analog block as transistors and the sequencer in the loop; prints the count, the pass bit and the deviation |
 | `make setup test` | the tests: pytest on the measurement code, then `signoff run signoff/ldo.toml` whole |
+| `make stress` | outside CI: the startup and self-test benches at fast_cold and fast_hot, then the largest V_GS, V_GD and V_DS of every device and the nets beyond the rails (Device stress) |
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
@@ -116,9 +117,9 @@ each (the fast_cold run stopped early). While designing,
 | `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
 | `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
 | `benches/` | plain ngspice decks, one a row group of the specification |
-| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`) |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the device stress report (`stress.py`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
 | `model/`, `layout/` | not built yet: the Verilog-A model and the layout script of the core |
 | `tests/` | pytest cases; self-made inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | design review, design failures, sequencer notes |
+| `doc/` | design review, design failures, sequencer notes, device stress |
