@@ -627,3 +627,15 @@ moved slow_cold's undershoot to 84.5 mV and slow_hot's overshoot to 87.0 mV, so 
 its values. Runs: ``signoff sim`` of one bench at one corner on copies of the working tree, 25
 December 2026, 01:50 to 02:20 UTC. Shielding the gate, vsense, vref and ea tracks with ground
 tracks, and a more compact placement, are what is left to try.
+
+Self-test nodes beyond the rails at 3.6 V
+-----------------------------------------
+
+The stress runs of the selftest bench at fast_cold and fast_hot (``make stress``, 25 December
+2026) show the latches' dp and dn 0.76 to 0.88 V above VIN at every rising edge of ck, for a
+fraction of a nanosecond each. ck rises to 3.6 V in about 0.3 ns while both nodes sit precharged
+at VIN, and lifts them before the tail pulls them down. The level-up shifters' n1 and n2 dip 0.18
+to 0.45 V under ground when their 1.2 V input falls in about 0.1 ns. The regulator's own nets stay
+within 15 mV of the rails. This breaks the condition under which the design review kept
+rail-to-rail gates at 3.6 V, and puts 4.0 V on gates and 4.44 V across the latch's input pair. A
+slower ck edge and slower level-up inputs are the first things to try. Not fixed yet.

@@ -132,6 +132,7 @@ On a fresh machine, as root:
 | `make setup selftest` | the main job: the whole self-test at typ, every analog block as transistors and the sequencer in the loop; prints the count, the pass bit and the deviation |
 | `make setup test` | the tests: pytest on the measurement code, then `signoff run` whole on `signoff/ldo.toml` and `signoff/ldo_core.toml` |
 | `make layout` | the drawn core's GDS, and our own measure of LU.b and the wide-metal spaces |
+| `make stress` | outside CI: the startup and self-test benches at fast_cold and fast_hot, then the largest V_GS, V_GD and V_DS of every device and the nets beyond the rails (Device stress) |
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
@@ -149,10 +150,10 @@ each (the fast_cold run stopped early). While designing,
 | `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
 | `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
 | `benches/` | plain ngspice decks, one a row group of the specification |
-| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`) |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`), and the device stress report (`stress.py`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
 | `layout/` | `ldo_core.py`, the gdstk script that draws the core from the kit's PCells |
 | `model/` | not built yet: the Verilog-A model |
 | `tests/` | pytest cases; self-made inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | design review, design failures, sequencer notes |
+| `doc/` | design review, design failures, sequencer notes, device stress |
