@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 include rtl/Makefile.inc
 
-.PHONY: all setup tools selftest test pytest signoff layout gds-rules crossings selftest-mismatch stress sizing clean
+.PHONY: all setup tools selftest test pytest signoff layout layout-picture gds-rules crossings selftest-mismatch stress sizing clean
 
 all: rtl
 
@@ -76,6 +76,10 @@ SAMPLES ?= 30
 selftest-mismatch: $(VENV)/done rtl
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/selftest_mismatch.toml selftest --corner slow_cold,fast_cold \
 	  --samples $(SAMPLES) -j 2 --out build/selftest_mismatch
+
+# The committed picture doc/figures/ldo_core_layout.png is written by this target.
+layout-picture: build/gds/ldo_core.gds
+	$(PYTHON) -m ldopy.layout_plot $< ldo_core doc/figures/ldo_core_layout.png
 
 # LAYOUT RULES
 # LU.b and the wide-metal spacings on a GDS, measured by the project's own script beside the kit's
