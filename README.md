@@ -104,19 +104,28 @@ the blocks' schematics and places them by hand:
 - the five MIM capacitors sit in a column over the devices, and Cc1 and the schedule's 20 pF are
   cut into two and four parallel units because one MIM may cover 5625 um2 at most
 
-`signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, and runs `core_startup` on the
-extracted core with the pass device, the assist and 100 pF around it as in the regulator. From
-`signoff run signoff/ldo_core.toml` of commit fe2c87e on 25 December 2026 (01:20 UTC) and single
-runs of `signoff sim signoff/ldo_core.toml core_startup` at each corner after the bench's step was
-cut to 20 ns, because in that whole run the 10 us ramp at fast_cold had stopped with "timestep too
-small" at 5.3 us:
+![ldo_core](doc/figures/ldo_core_layout.png)
+
+The picture comes from `make layout-picture`. The drawing is a sparse first cut: every net of a row
+has its own track in the row's channel, and tracks 2 um apart, with trunks 3 um apart, keep the
+coupling between the gate, vsense, vref and ea low enough (at a 0.7 um pitch the loop lost 9
+degrees at typ), at the cost of an area of 150,240 um2.
+
+`signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
+extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
+plants one fault, the Via4 from Cc1's bottom plate to gb left out of the script, which LVS must
+catch. `signoff run signoff/ldo_core.toml` on a clone of commit fbd7b69 (25 December 2026, 02:26 to
+02:36 UTC, outside the project folder, so the lock was not compared) gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
-| drc, lvs, pex | pass; 64,233 um2; 4.80 pF of wiring capacitance in all |
-| core_startup_bias, at least 1 uA | met: 3.77 uA at slow_cold, 5.51 at typ, 5.60 at slow_hot, 5.64 at fast_cold and 8.06 at fast_hot, the same after the 10 us and the 1 ms ramp (single runs, 01:24 to 01:37 UTC) |
+| drc, lvs, pex | pass; 150,240 um2 |
+| core_startup_bias, at least 1 uA | met: 3.77 uA at slow_cold to 8.06 uA at fast_hot |
+| faults | the missing via is caught by LVS |
 
-The regulator's own configuration still simulates the four blocks as schematics.
+The regulator's configuration, `signoff/ldo.toml`, simulates ldo_core as extracted from this GDS in
+every bench that instantiates the regulator, except discharge_op, which reads device operating
+points that the extracted netlist does not name and joins the four schematic blocks itself.
 
 ## Getting started
 
