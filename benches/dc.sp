@@ -14,6 +14,16 @@ Cl vout 0 100p
 * The no-load level waits 40 us for a start-up overshoot to bleed away.
 Iload vout 0 pwl(0 0 45u 0 47u 1m 67u 1m 69u 5m 89u 5m 91u 10m 111u 10m 113u 20m 133u 20m)
 
+* SOLVER AND STEP PACING
+* KLU instead of Sparse 1.3: on the extracted core Sparse spent 9 of 22 s factorising, KLU 1.6 s,
+* with the same figures. The supply ramp needs steps of 20 ns at most, or the cold and fast corners
+* stop with "timestep too small" while VIN passes 1.3 to 1.5 V. This source, tied to nothing else,
+* puts a breakpoint every 10 ns through the ramp only, so the flat parts of the load sweep run at
+* the transient's own step limit.
+.options klu
+Vpace pace 0 pulse(0 1 0 10n 10n 10n 40n 150)
+Rpace pace 0 1k
+
 * PASS-DEVICE LEAKAGE
 * A copy of the pass cell with its gate at VIN and its drain held at 1.2 V gives the off-state leakage that the bleed must sink.
 Xleak sup 0 sup hold ldo_pass
@@ -25,10 +35,7 @@ save v(vout) v(vin) v(xdut.gate) v(xdut.xcore.ea) v(xdut.xcore.xea_dm)
 save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
-* The supply ramp needs short steps, or the cold and fast corners stop with "timestep too small"
-* while VIN passes 1.3 to 1.5 V. 50 ns was enough until the dump's mirrors were shortened; since
-* then fast_cold at 1.65 V stops at 4 us with 50 ns and runs through with 20 ns.
-tran 20n 133u 0 20n
+tran 20n 133u 0 200n
 
 * OUTPUT AT EACH LOAD
 meas tran v0 avg v(vout) from=40u to=45u

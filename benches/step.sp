@@ -11,6 +11,8 @@ Vload vout load_node 0
 * The second rise comes 12 us after the release and shows whether a step that follows a release
 * starts from a clean state.
 Iload load_node 0 pwl(0 0 5u 0 6u 20m 25u 20m 26u 0 38u 0 39u 20m)
+* KLU instead of Sparse 1.3: 88 s instead of 142 s on the extracted core at typ, same figures.
+.options klu
 .tran 2n 50u
 
 .control
