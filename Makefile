@@ -29,7 +29,7 @@ $(VENV)/done: requirements.txt
 
 # MAIN JOB
 # The whole self-test at one corner, every analog block as transistors and the sequencer in the loop.
-selftest: $(VENV)/done rtl
+selftest: $(VENV)/done rtl layout
 	$(SIGNOFF) sim signoff/ldo.toml selftest --corner $(CORNER) --samples 0
 
 # TESTS

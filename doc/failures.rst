@@ -639,3 +639,17 @@ to 0.45 V under ground when their 1.2 V input falls in about 0.1 ns. The regulat
 within 15 mV of the rails. This breaks the condition under which the design review kept
 rail-to-rail gates at 3.6 V, and puts 4.0 V on gates and 4.44 V across the latch's input pair. A
 slower ck edge and slower level-up inputs are the first things to try. Not fixed yet.
+
+The extracted core made CI too slow
+-----------------------------------
+
+The first whole run with the core extracted had not finished its spec check after 47 minutes and
+was stopped. Its 160 dc runs (the mismatch samples at five corners) took about 76 s each beside
+seven others, where the schematic core had taken a fraction of that: the extracted core carries
+the layout's resistor units, dummies and single fingers as devices, and about a thousand wiring
+capacitors. In a copy of one dc deck at typ, Sparse 1.3 spent 9 of 22 s factorising and KLU
+1.6 s, and a 20 ns step limit over the whole 133 us was needed only through the 5 us supply ramp.
+The dc bench now takes KLU and paces only its ramp (9.5 s alone, the same figures), and the step
+bench takes KLU (88 s instead of 142 s at typ, the same figures). W11 then took 34.1 minutes on
+8 cores and 197 CPU minutes, still over the 30 minutes, with the five selftest runs, about 16
+minutes each, on its critical path.

@@ -43,48 +43,54 @@ with a pass bit.
 
 ## Results
 
-From the whole run W8, the last CI run: `.ci/run` on a clean clone of commit 81ce875 with an empty
-HOME on 24 December 2026 (23:27 to 23:48 UTC, 8 cores, 21.4 minutes and 131 CPU minutes), whose
-`signoff run signoff/ldo.toml` gave SIGNOFF OPEN. W6 (commit 98f963d) and W7 (commit 882a2a4), the
-same command on the same circuit, gave the same verdict and the same figure for every row. Every
-block is a schematic, with no mismatch unless the row says so, at five corners (typ tt 3.3 V 27 C;
-slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at -40 and
-125 C).
+From the whole run W11, the last CI run: `.ci/run` on a clean clone of commit 8d63da7 with an empty
+HOME on 25 December 2026 (03:48 to 04:22 UTC, 8 cores, 34.1 minutes and 197 CPU minutes, over the
+30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml` gave SIGNOFF
+OPEN and `signoff run signoff/ldo_core.toml` SIGNOFF PASS. The core (ldo_bias, ldo_ea, ldo_gain and
+ldo_discharge) is simulated as extracted from its layout, the pass device, the assist and the
+self-test blocks as schematics, with no mismatch unless the row says so, at five corners (typ tt
+3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at
+-40 and 125 C). The commits after 8d63da7 change only the documents, the open items and one dependency of the
+main job, which now draws the core before it simulates.
 
-| row | limit | W8: worst, where | status |
+| row | limit | W11: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 67.1 mV at typ; 98.7 mV at slow_cold and 94.5 mV at slow_hot | met at typ, fast_cold and fast_hot; open |
-| step_overshoot | 80 mV | 79.0 mV at slow_hot (48.3 mV at typ) | met |
-| step_recovery (stretch) | 10 us | 1.41 us at slow_cold | met |
-| phase_margin, 0 to 20 mA | 45 deg | 44.5 deg at fast_cold (no load); 48.2 deg at typ, 45.8 at slow_cold | met at four corners; open |
+| step_undershoot | 80 mV | 100.7 mV at slow_hot, 84.9 mV at fast_hot (71.8 mV at typ) | met at typ, slow_cold and fast_cold; open |
+| step_overshoot | 80 mV | 82.2 mV at slow_hot (50.6 mV at typ) | met at four corners; open |
+| step_recovery (stretch) | 10 us | 1.39 us at slow_cold | met |
+| phase_margin, 0 to 20 mA | 45 deg | 41.4 deg at fast_cold, 42.8 at slow_cold; 49.1 at typ | met at three corners; open |
 | startup_output | +-2 % | -0.15 % at slow_hot | met |
-| startup_bias | 1 uA | 3.81 uA at slow_cold | met |
-| dropout, slow_hot | 300 mV | 290.6 mV | met |
-| quiescent_current, typ | 140 uA | 138.9 uA | met |
-| dc_output, 1.65 and 3.6 V | +-2 % | -0.18 % at slow_hot | met |
-| dc_output_mismatch, 3 sigma of 30 | +-2 % | -7.9 % at slow_cold; within 1.4 % at the other corners | open |
+| startup_bias | 1 uA | 3.77 uA at slow_cold | met |
+| dropout, slow_hot | 300 mV | 292.6 mV | met |
+| quiescent_current, typ | 140 uA | 136.9 uA | met |
+| dc_output, 1.65 and 3.6 V | +-2 % | -0.17 % at slow_hot | met |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | -0.71 % at slow_hot | met (see the open item mismatch_on_extracted_core) |
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
-| selftest_typ | pass 1 | pass 1, count 0, 32.8 mV under the test load | met |
+| selftest_typ | pass 1 | pass 1, count 0, 34.1 mV under the test load | met |
 | selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 3 at slow_cold; no count at fast_cold (simulator stop) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (6.4 at typ, no load) | open |
 | discharge_mb_saturated (project row) | 0 V | -45 mV at slow_cold | open |
-| vin_step_peak (project row) | 1.32 V | 2.10 V at typ | open |
-| vin_step_settled (project row) | +-2 % | -0.18 % at slow_hot | met |
+| vin_step_peak (project row) | 1.32 V | 2.08 V at typ | open |
+| vin_step_settled (project row) | +-2 % | -0.17 % at slow_hot | met |
 | bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at fast_cold | met |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0 | met |
+| core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
+| DRC, LVS, extraction of ldo_core | clean | clean, 150,240 um2 | met |
 
-The self-test now passes a good part at typ, and at slow_hot and fast_hot. The dip under the test
-load had been set by the dump, whose drain sat on VIN: with 3 V across it, it ran 2 % above its
-sink, and the difference pulled the gate up as the load rose. With its drain on the output the
-dip at typ fell from 132 to 33 mV, and dc_output, which had failed at 3.6 V, is met at every
-corner. The step rows miss at the slow corners, the margin misses at fast_cold by 0.5 degree, and
-mismatch at slow_cold can still leave the amplifier without range. Some mismatch samples show a
-limit cycle of up to 13 mV at 10 and 20 mA. The causes and the attempts are in `doc/failures.rst`;
-the design-review findings and what their runs showed are in `doc/design_review.rst`.
+The drawn core costs the step and the margin what the schematic core had in hand. On the
+schematic core every margin read 45.1 degrees or more and the overshoot 77.8 mV at its worst;
+extracted, the margin misses at slow_cold and fast_cold, the overshoot at slow_hot and the
+undershoot at fast_hot, while slow_cold's undershoot improves from 106.9 to 76.7 mV. The wiring's
+capacitance between tracks cost 9 degrees at typ at the first track pitch, and the wider channels
+now drawn bring it within 1 degree. The planted fault that returns Cc1 to ground cannot be judged
+while step_overshoot misses without it, so it stands open; the planted missing via is caught by
+LVS. The causes and the attempts are in `doc/failures.rst`, the crossings in `doc/crossings.rst`,
+the first sort-yield run in `doc/sort_yield.rst`, the device stress in `doc/stress.rst`, and the
+design-review findings in `doc/design_review.rst`.
 
 ## The drawn core
 
@@ -142,13 +148,16 @@ On a fresh machine, as root:
 | `make setup test` | the tests: pytest on the measurement code, then `signoff run` whole on `signoff/ldo.toml` and `signoff/ldo_core.toml` |
 | `make layout` | the drawn core's GDS, and our own measure of LU.b and the wide-metal spaces |
 | `make stress` | outside CI: the startup and self-test benches at fast_cold and fast_hot, then the largest V_GS, V_GD and V_DS of every device and the nets beyond the rails (Device stress) |
+| `make crossings` | outside CI: the short benches at the four crossing corners of `signoff/crossings.toml` (`doc/crossings.rst`) |
+| `make selftest-mismatch` | outside CI: the self-test on mismatch samples at slow_cold and fast_cold, for the sort yield (`doc/sort_yield.rst`) |
+| `make layout-picture` | the layout picture in `doc/figures/` from the GDS |
 
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
-`signoff/pending`. The main job took 10 to 14 minutes of one core on a shared machine (W8 and
-single runs), against the 5 minutes planned, which stands in the open items. The whole run W8
-took 21.4 minutes on 8 cores and 131 CPU minutes, and its five self-test runs took 449 to 652 s
-each (the fast_cold run stopped early). While designing,
+`signoff/pending`. The main job took 9 to 11 minutes of one core at typ on the schematic core
+(single runs of 25 December 2026), against the 5 minutes planned, and about 16 minutes beside the
+other self-test runs in W11; both stand in the open items. The whole run W11 took 34.1 minutes on
+8 cores and 197 CPU minutes. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
