@@ -645,7 +645,7 @@ The extracted core made CI too slow
 
 The first whole run with the core extracted had not finished its spec check after 47 minutes and
 was stopped. Its 160 dc runs (the mismatch samples at five corners) took about 76 s each beside
-seven others, where the schematic core had taken a fraction of that: the extracted core carries
+seven others. The extracted core carries
 the layout's resistor units, dummies and single fingers as devices, and about a thousand wiring
 capacitors. In a copy of one dc deck at typ, Sparse 1.3 spent 9 of 22 s factorising and KLU
 1.6 s, and a 20 ns step limit over the whole 133 us was needed only through the 5 us supply ramp.
