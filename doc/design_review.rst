@@ -91,9 +91,14 @@ Findings on the plan
      - A Kc fault can't fail model agreement, and a schematic-only Cc1 fault never reaches the step
        rows once the core is extracted.
      - the fault plan would not work
-     - Faults aimed at short benches (Rf shorted for the loop bench).
+     - Faults aimed at short benches. Cc1 returned to ground is a patch of the schematic, from which
+       the layout script draws the core again (build ``make layout``); the missing Via4 under Cc1
+       is a patch of the layout script, for LVS.
      - the faults check of signoff
-     - Not built yet (listed in the open items).
+     - W11: the missing via is caught by LVS of ldo_core. Cc1 to ground cannot be judged, because
+       step_overshoot already misses at slow_hot with the core extracted (on the schematic core it
+       read 125.5 mV over at typ). Rf shorted moves no row by more than 0.7 degree or 0.1 mV and
+       is not planted (open items).
    * - DR11
      - The ladder taps settle with a time constant near 40 us after power-up.
      - costs test time
