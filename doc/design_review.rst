@@ -97,7 +97,7 @@ Findings on the plan
      - the faults check of signoff
      - W11: the missing via is caught by LVS of ldo_core. Cc1 to ground cannot be judged, because
        step_overshoot already misses at slow_hot with the core extracted (on the schematic core it
-       read 125.5 mV over at typ). Rf shorted moves no row by more than 0.7 degree or 0.1 mV and
+       read 125.5 mV over at typ). Rf shorted moved no row by more than 0.2 degree or 0.1 mV and
        is not planted (open items).
    * - DR11
      - The ladder taps settle with a time constant near 40 us after power-up.
