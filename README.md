@@ -43,17 +43,18 @@ with a pass bit.
 
 ## Results
 
-From the whole run W11, the last CI run: `.ci/run` on a clean clone of commit 8d63da7 with an empty
-HOME on 25 December 2026 (03:48 to 04:22 UTC, 8 cores, 34.1 minutes and 197 CPU minutes, over the
-30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml` gave SIGNOFF
-OPEN and `signoff run signoff/ldo_core.toml` SIGNOFF PASS. The core (ldo_bias, ldo_ea, ldo_gain and
-ldo_discharge) is simulated as extracted from its layout, the pass device, the assist and the
-self-test blocks as schematics, with no mismatch unless the row says so, at five corners (typ tt
-3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at
--40 and 125 C). The commits after 8d63da7 change only the documents, the open items and one dependency of the
-main job, which now draws the core before it simulates.
+From the whole run W12, the last CI run: `.ci/run` on a clean clone of commit 52a48b6 with an
+empty HOME on 25 December 2026 (04:34 to 05:05 UTC, 8 cores, 30.7 minutes and 175 CPU minutes,
+just over the 30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml`
+gave SIGNOFF OPEN and `signoff run signoff/ldo_core.toml` SIGNOFF PASS. W11 (commit 8d63da7, the
+same circuit and benches) gave the same verdicts and the same figure for every row. The core
+(ldo_bias, ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass
+device, the assist and the self-test blocks as schematics, with no mismatch unless the row says
+so, at five corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C;
+fast_cold and fast_hot ff 3.6 V at -40 and 125 C). The commits after 52a48b6 change only the
+documents and the open items.
 
-| row | limit | W11: worst, where | status |
+| row | limit | W12: worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 100.7 mV at slow_hot, 84.9 mV at fast_hot (71.8 mV at typ) | met at typ, slow_cold and fast_cold; open |
 | step_overshoot | 80 mV | 82.2 mV at slow_hot (50.6 mV at typ) | met at four corners; open |
@@ -156,8 +157,8 @@ On a fresh machine, as root:
 that the tools and the kit are there. `.ci/run` runs the second command and prints
 `signoff/pending`. The main job took 9 to 11 minutes of one core at typ on the schematic core
 (single runs of 25 December 2026), against the 5 minutes planned, and about 16 minutes beside the
-other self-test runs in W11; both stand in the open items. The whole run W11 took 34.1 minutes on
-8 cores and 197 CPU minutes. While designing,
+other self-test runs in W12; both stand in the open items. The whole run W12 took 30.7 minutes on
+8 cores and 175 CPU minutes. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
