@@ -38,9 +38,15 @@ test: pytest signoff
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest tests -q
 
+# The core's configuration runs beside the regulator's, whose self-test runs leave cores idle at
+# the end; its log is printed after the regulator's, and either verdict's exit code fails the target.
 signoff: $(VENV)/done rtl layout
-	$(SIGNOFF) run signoff/ldo.toml
-	$(SIGNOFF) run signoff/ldo_core.toml
+	@mkdir -p build
+	$(SIGNOFF) run signoff/ldo_core.toml > build/ldo_core_signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/ldo.toml; ldo=$$?; \
+	wait $$core; corerc=$$?; \
+	echo; echo "signoff/ldo_core.toml (run beside it, exit $$corerc):"; cat build/ldo_core_signoff.log; \
+	test $$ldo -eq 0 && test $$corerc -eq 0
 
 # LAYOUT
 # The drawn core. The kit's PCells run under KLayout's Python, PYTHON_EXE. LU.b and the wide-metal

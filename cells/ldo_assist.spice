@@ -48,6 +48,6 @@ XMR trip2 trip2 vss vss sg13_hv_nmos w=5u l=0.5u ad=2p as=2p pd=10.8u ps=10.8u
 XMA6 vout trip2 tap vss sg13_hv_nmos w=40u l=0.5u ad=16p as=16p pd=80.8u ps=80.8u   $ eight times its diode
 
 * PULL-DOWN, 1 MA LIMITED BY A 200 UNIT MIRROR
-XMA4 vout drive tap vss sg13_hv_nmos w=40u l=0.5u ad=16p as=16p pd=80.8u ps=80.8u   $ four times the drive diode
+XMA4 vout drive tap vss sg13_hv_nmos w=100u l=0.5u ad=40p as=40p pd=200.8u ps=200.8u   $ ten times the drive diode: at four the release overshot by 83.4 mV at slow_hot
 XMA5 tap nb vss vss sg13_hv_nmos w=800u l=2u ng=8 ad=100p as=120p pd=220u ps=240u   $ 200 units of 4/2
 .ends ldo_assist

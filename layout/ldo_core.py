@@ -23,6 +23,13 @@ WELL_GAP = 4.0          # separate wells are 1.8 um apart at least (NW.b1)
 TIE_EVERY = 12.0        # keeps every N+ and P+ area well inside 20 um of a tie (LU.a, LU.b)
 TRACK_PITCH = 2.0          # coupling between tracks at 0.7 um cost the loop 9 degrees at typ
 TRUNK_SPACE = 3.0
+# Nets that stay still at the loop's frequencies. Two other nets never run side by side on a channel
+# or among the trunks: a quiet net or a grounded shield goes between them.
+QUIET = {'vss', 'vin', 'nb', 'pb'}
+SHIELD = None
+# the fast pair's mirror nodes: their trunks come first, nearest the rows, as their devices sit at the
+# right-hand end of their rows
+NEAR_TRUNKS = ('gain_gm', 'gain_gn', 'gain_gp')
 RES_PITCH = 2.0
 WIDE_TRUNKS = {'vin': 1.5, 'vss': 1.5, 'vout': 1.5, 'gate': 1.0}   # the dump's and the gate's currents
 
@@ -91,7 +98,7 @@ def core_devices():
 
 # PLACEMENT
 # Each block is a few rows. A row lists devices by name. 'dn' and 'dp' are dummy transistors of their
-# neighbour's size (the one before, else the one after), 'NAME/2' is half of a device drawn as two
+# neighbour's size (the one before, else the one after; 'dn+' and 'dp+' the one after), 'NAME/2' is half of a device drawn as two
 # parallel parts, and a tuple (name, units) is a resistor cut into equal units in series.
 
 BLOCKS = {
@@ -109,11 +116,11 @@ BLOCKS = {
         ('p', ['dp', 'MCS1', 'MCR', 'MCS2', 'MCE1', 'MCS3', 'MCE2', 'dp']),
     ],
     'GAIN': [
-        ('n', ['dn', 'MGP/2', 'MGM/2', 'MGM/2', 'MGP/2', 'dn', 'MTN', 'MTG', 'MTX', 'MTF', 'MNM', 'MNMO']),
+        ('n', ['MTN', 'MTX', 'MTF', 'MTG', 'dn+', 'MGP/2', 'MGM/2', 'MGM/2', 'MGP/2', 'dn', 'MNM', 'MNMO']),
         ('n', ['MC1', 'MND', 'MI2A', 'MI2B', 'MLS', 'MXR', 'MXM']),
         ('r', [('RC1', 7), ('RF', 1)]),
         ('p', ['dp', 'MC3A', 'MC3B', 'MC2', 'MC3C', 'MC3D', 'dp', 'MNDB', 'MTS', 'MPR']),
-        ('p', ['dp', 'MPG', 'MPGO', 'MPM', 'MPMO', 'dp', 'MR', 'MRC', 'MLV']),
+        ('p', ['MR', 'MRC', 'MLV', 'dp+', 'MPG', 'MPGO', 'MPM', 'MPMO', 'dp']),
     ],
     'DIS': [
         ('n', ['dn', 'MIS1', 'MIS2', 'MIS3', 'MIS4', 'MIS5', 'dn', 'MF', 'MD/2', 'MK/2', 'MK/2', 'MD/2']),
@@ -126,15 +133,18 @@ BLOCKS = {
 CAPACITORS = [('DIS', 'CC1'), ('GAIN', 'CRX'), ('DIS', 'C0'), ('GAIN', 'CEA'), ('GAIN', 'CC2')]
 
 
+DUMMIES = ('dn', 'dp', 'dn+', 'dp+')
+
+
 def transistor(devices, block, entries, index):
     entry = entries[index]
-    if entry in ('dn', 'dp'):
+    if entry in DUMMIES:
         order = list(range(index + 1, len(entries))) + list(range(index - 1, -1, -1))
-        if index > 0 and entries[index - 1] not in ('dn', 'dp'):
+        if index > 0 and entries[index - 1] not in DUMMIES and not entry.endswith('+'):
             order = [index - 1]
-        size = next(entries[i] for i in order if entries[i] not in ('dn', 'dp'))
+        size = next(entries[i] for i in order if entries[i] not in DUMMIES)
         device = dict(transistor(devices, block, entries, entries.index(size)))
-        device['nets'] = ['vss' if entry == 'dn' else 'vin'] * 4
+        device['nets'] = ['vss' if entry.startswith('dn') else 'vin'] * 4
         return device
     name, _, parts = entry.partition('/')
     device = dict(devices[f'{block}.{name}'])
@@ -303,31 +313,52 @@ def main(only):
     # A net on more than one channel, on a capacitor or at a port gets a Metal4 trunk at the right.
     spans = {}
     for row in rows:
-        for net, track_y in row['tracks'].items():
+        for net, track_y, _ in row['tracks']:
             spans.setdefault(net, []).append(track_y)
     for top_net, bottom_net, size, length, y in capacitors:
         spans.setdefault(top_net, []).append(None)
         spans.setdefault(bottom_net, []).append(None)
+    # how far each trunk must reach: its tracks, its plates' straps, and the top edge for a port
+    reach = {net: [y for y in ys if y is not None] for net, ys in spans.items()}
+    for top_net, bottom_net, size, length, y in capacitors:
+        reach[top_net].append(y + length - 2.2)
+        reach[bottom_net].append(y + 2.0)
     x_trunk = max([r['x_end'] for r in rows] + [c[2] for c in capacitors]) + 3.0
-    trunks, widths = {}, {}
-    for net in sorted(spans, key=lambda n: (n not in ports, n)):
-        if len(spans[net]) < 2 and net not in ports:
-            continue
-        widths[net] = WIDE_TRUNKS.get(net, 0.3)
-        trunks[net] = x_trunk + widths[net] / 2
-        x_trunk += widths[net] + TRUNK_SPACE
+    trunks, widths, shields = {}, {}, []
+    order = lambda n: (n not in NEAR_TRUNKS, n not in ports, n)
+    trunk_nets = [n for n in sorted(spans, key=order) if len(spans[n]) > 1 or n in ports]
+    for net in shielded(trunk_nets):
+        width = WIDE_TRUNKS.get(net, 0.3)
+        if net is SHIELD:
+            shields.append(x_trunk + width / 2)
+        else:
+            widths[net] = width
+            trunks[net] = x_trunk + width / 2
+        x_trunk += width + TRUNK_SPACE
     y_top = max(y_base, y_cap)
     for net, x_trunk in trunks.items():
-        box(METAL4, x_trunk - widths[net] / 2, -2.0, x_trunk + widths[net] / 2, y_top)
+        # a trunk spans only its own tracks and straps: at full height the fast pair's mirror nodes
+        # carried 80 fF each, 1 to 1.3 degrees of the margin at fast_cold
+        y0 = min(reach[net]) - 0.5
+        y1 = y_top if net in ports else max(reach[net]) + 0.5
+        box(METAL4, x_trunk - widths[net] / 2, y0, x_trunk + widths[net] / 2, y1)
         for track_y in spans[net]:
             if track_y is None:
                 continue
             box(METAL3, x_trunk - 0.15, track_y - 0.15, x_trunk + 0.15, track_y + 0.15)
             box(VIA3, x_trunk - 0.095, track_y - 0.095, x_trunk + 0.095, track_y + 0.095)
+    # shield trunks, joined to the vss trunk by a Metal5 strap above the trunks
+    if shields:
+        joined = shields + [trunks['vss']]
+        for x_shield in joined:
+            box(METAL4, x_shield - 0.15, -2.0, x_shield + 0.15, y_top + 2.0)
+            box(VIA4, x_shield - 0.095, y_top + 0.905, x_shield + 0.095, y_top + 1.095)
+        box(METAL5, min(joined) - 0.3, y_top + 0.5, max(joined) + 0.3, y_top + 1.5)
     for row in rows:
-        for net, track_y in row['tracks'].items():
+        for net, track_y, shield in row['tracks']:
             if net in trunks:
-                box(METAL3, row['track_x0'][net], track_y - 0.15, trunks[net] + 0.15, track_y + 0.15)
+                x0 = row['track_x0'][SHIELD if shield else net]
+                box(METAL3, x0, track_y - 0.15, trunks[net] + 0.15, track_y + 0.15)
 
     # plates to their trunks: the bottom plate on Metal5, the top plate on TopMetal1
     for top_net, bottom_net, size, length, y in capacitors:
@@ -408,24 +439,39 @@ def draw_resistor(entry, neighbours, devices, block, row, x, y_base, pcell, plac
     row['x_end'] = x + len(columns) * RES_PITCH + DEVICE_GAP
 
 
+def shielded(nets):
+    """The nets in order, with a quiet net or a SHIELD slot between any two others."""
+    quiet = [n for n in nets if n in QUIET]
+    slots = []
+    for net in (n for n in nets if n not in QUIET):
+        if slots and slots[-1] is not SHIELD and slots[-1] not in QUIET:
+            slots.append(quiet.pop(0) if quiet else SHIELD)
+        slots.append(net)
+    return quiet + slots
+
+
 def draw_channel(row, box):
-    nets = sorted({t[0] for t in row['terminals']})
+    slots = shielded(sorted({t[0] for t in row['terminals']}))
     channel_y = row['y'] + row['height'] + 1.0
-    row['tracks'] = {net: channel_y + 0.5 + i * TRACK_PITCH for i, net in enumerate(nets)}
+    row['tracks'] = [(net, channel_y + 0.5 + i * TRACK_PITCH) for i, net in enumerate(slots)]
     row['track_x0'] = {}
+    track_of = {net: y for net, y in row['tracks'] if net is not SHIELD}
     xs = {}
     for net, x, y in row['terminals']:
-        track_y = row['tracks'][net]
+        track_y = track_of[net]
         box(METAL1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
         box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(METAL2, x - 0.1, y - 0.155, x + 0.1, track_y + 0.155)
         box(VIA2, x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
         xs.setdefault(net, []).append(x)
     for net, positions in xs.items():
-        track_y = row['tracks'][net]
+        track_y = track_of[net]
         row['track_x0'][net] = min(positions) - 0.15
         box(METAL3, min(positions) - 0.15, track_y - 0.15, max(positions) + 0.15, track_y + 0.15)
-    return channel_y + 0.5 + len(nets) * TRACK_PITCH
+    # a shield runs the channel's length on Metal3 and is taken to the vss trunk
+    row['track_x0'][SHIELD] = min(row['track_x0'].values())
+    row['tracks'] = [('vss' if net is SHIELD else net, y, net is SHIELD) for net, y in row['tracks']]
+    return channel_y + 0.5 + len(slots) * TRACK_PITCH
 
 
 if __name__ == '__main__':
