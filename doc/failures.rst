@@ -628,6 +628,55 @@ its values. Runs: ``signoff sim`` of one bench at one corner on copies of the wo
 December 2026, 01:50 to 02:20 UTC. Shielding the gate, vsense, vref and ea tracks with ground
 tracks, and a more compact placement, are what is left to try.
 
+The next runs took the extracted netlist of the loop bench at fast_cold and struck parts of its
+wiring out. With every coupling capacitor between two nets removed the margin at 1 mA read 47.5
+degrees instead of 41.4, and with those of the gain block's nets alone 44.3. The largest were
+between neighbours in the alphabetical order of a channel or of the trunks: the fast pair's
+mirror nodes gm, gn and gp (19 to 20 fF each pair), fr and fs in the amplifier, ca and cx in the
+discharge path. The layout script now puts a quiet net (vss, vin, nb or pb) or a grounded
+Metal3 shield between any two other tracks of a channel, and a quiet trunk or a Metal4 shield
+between any two other trunks, the shields joined to vss by a Metal5 strap above the trunks. That
+gave 43.1 degrees at fast_cold and 43.7 at slow_cold, and the core grew to 259,450 um2. Striking
+the capacitors to ground of one net at a time then showed gm, gn and gp costing 1 to 1.3 degrees
+each: their trunks ran the whole height of the core. Each trunk now spans only its own tracks and
+plate straps (ports still reach the top edge), which gave 45.1 and 48.4 degrees, and the three
+mirror trunks come first, nearest the rows, with the fast pair and its mirrors moved to the
+right-hand end of their rows: 46.3 degrees at fast_cold (1 mA) and 47.7 at slow_cold (0.1 mA).
+Runs: ngspice on copies of the loop bench's run folder and ``signoff sim`` of one bench at one
+corner on copies of the working tree, 25 December 2026, 05:55 to 06:55 UTC.
+
+Two circuit changes tried on the way did not hold: a steeper fall of the gain path's tail with
+load (MTX 10 um) met the margin at both cold corners (45.6 and 46.7 degrees) but took the
+release's overshoot at slow_hot to 98.9 mV and at slow_cold to 87.6 mV; with a higher floor
+(MTF 2 and 3 um) the no-load margin fell to 43.0 at slow_cold and 37.5 at fast_cold. A 0.3 pF
+Cc2 with MTX at 7 or 8 um met fast_cold (45.2, 45.7) but overshot by 88 mV at slow_hot.
+
+The release overshot at slow_hot
+--------------------------------
+
+With the shields the release's overshoot at slow_hot read 83.4 mV. Its peak comes in the last
+50 ns of the 1 us release, as the load reaches zero and the pass device, now at a few uA, cannot
+turn off as fast. The assist's first stage pulled down with four times its drive diode; at six,
+eight and ten times the overshoot read 80.9, 78.9 and 77.2 mV, its second stage at twice its
+size changed nothing, and at ten times the other corners read 47.3 (typ), 60.6 (slow_cold),
+49.7 (fast_hot) and, at eight times, 37.2 mV (fast_cold). The assist still carries 0.17 fA at
+no load and under mismatch at slow_cold (dc bench, 30 samples). XMA4 is ten times the diode.
+
+The first 40 ns of the edge at 125 C
+------------------------------------
+
+At slow_hot the undershoot (98.2 mV with the trimmed trunks) comes 40 ns into the rising edge,
+when the load has reached only 0.8 mA; the output then rings at about 25 MHz for 100 ns. At no
+load the pass device runs on the 10 uA bleed in weak inversion, and at 125 C its g_m there is
+low. A constant bleed of 20 and 40 uA gave 90.1 and 82.2 mV, but the quiescent row at typ
+leaves 3 uA for it. A weak-inversion NMOS from vout, its gate on a tap of the bleed resistor,
+adds a bleed that grows steeply with temperature: with the tap at 0.375 V and 8 mm by 2 um,
+82.3 mV at slow_hot; at 0.405 V, 76.5 mV but 140.68 uA of quiescent current at typ; at 0.39 V,
+79.4 mV at slow_hot, 51.9 at fast_hot and 139.37 uA at typ. The iq bench reads the hot bleed at
+2.5 uA at typ, 39.6 uA at slow_hot, 225 uA at fast_hot and 0.01 uA at slow_cold; the supply
+current at fast_hot is 547 uA, which no row limits. Both margins, 0.6 mV and 0.63 uA, are thin.
+Runs: ``signoff sim`` of one bench at one corner on copies, 25 December 2026, 06:55 to 07:10 UTC.
+
 Self-test nodes beyond the rails at 3.6 V
 -----------------------------------------
 
