@@ -28,6 +28,9 @@ Xladder vrefl 0 lo hi bist_ladder
 Vprobe probe 0 1
 Xprobe probe nb 0 0 sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
+* KLU: on the extracted core it factorises several times faster than Sparse 1.3; the startup runs
+* took 119 to 122 s instead of 201 to 372 s at slow_cold, fast_cold and slow_hot, with the same figures.
+.options klu
 .control
 * settle_us counts from the start of the ramp, and equals the run's length when the output never settles within 2%.
 * taps_settle_us counts from the end of the ramp until both taps stay within 0.5 mV of their

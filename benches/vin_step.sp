@@ -14,6 +14,8 @@ Xdut vin 0 vref vout vout nb ldo
 Cl vout 0 100p
 Iload vout 0 pwl(0 0 10u 0 15u 20m)
 
+* KLU: 32 s instead of 56 s at typ and 95 s at fast_cold, with the same figures.
+.options klu
 .control
 save v(vout) v(vin) v(xdut.gate)
 tran 10n 80u 0 10n

@@ -702,3 +702,21 @@ The dc bench now takes KLU and paces only its ramp (9.5 s alone, the same figure
 bench takes KLU (88 s instead of 142 s at typ, the same figures). W11 then took 34.1 minutes on
 8 cores and 197 CPU minutes, still over the 30 minutes, with the five selftest runs, about 16
 minutes each, on its critical path.
+
+Mb's headroom against the hot step
+----------------------------------
+
+gb sits at V_GS of Mb less V_SG of the follower MSF, and Mb's V_DS is about gb, so at the cold
+corners, where both thresholds rise, Mb leaves saturation (45 mV under V_dsat at slow_cold). A
+longer Mb (2 um by 2 um) and a weaker follower bias raise gb. At slow_cold the discharge_op bench
+read g_mb R_b of 3.6 (as built), 6.0 (follower at Iu/2), 8.2 (Mb 2 by 2 um), 13.1 (both), 16.4
+(Iu/2 and Mb 1 by 2 um) and 18.6 (Iu/4 and Mb 2 by 2 um) at no load, with Mb 4 to 44 mV inside
+saturation where it was 45 mV outside, and 26.8 and 15.4 at typ and slow_hot. The gain at 20 mA
+stayed at 5.4 to 9.0 at slow_cold and typ and fell to 0.8 to 1.1 at slow_hot. The step at
+slow_hot paid for the higher gb: 101.9 mV under and 98.8 mV over with Mb 2 by 2 um alone, 128.1
+and 118.8 with the follower at Iu/2 as well, 155.4 and 138.6 at Iu/4, against 79.4 and 73.0 as
+built (single runs of ``signoff sim``, 25 December 2026, 07:15 to 07:30 UTC). The circuit keeps Mb
+at 2 by 1 um and the follower at Iu; the four discharge_op rows stay open. A lower gb suits the
+hot step and a higher one the cold headroom, so what is left is a gb that follows the thresholds
+(a follower of the other type, or a level shift in Mb's gate drive), and a vbase whose conductance
+does not grow with the scheduled current at 20 mA.
