@@ -14,7 +14,6 @@ Cl vout 0 100p
 .control
 save i(vsup) v(vout) @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
-save @n.xdut.xpass.xmh.nsg13_hv_nmos[ids]
 tran 50n 60u 0 50n
 
 * SUPPLY CURRENT AFTER SETTLING
@@ -22,7 +21,6 @@ meas tran supply_early avg i(vsup) from=40u to=50u
 meas tran supply_late avg i(vsup) from=50u to=60u
 meas tran bleed avg @n.xdut.xpass.xrb.nr1[ibody] from=50u to=60u
 meas tran vout_late avg v(vout) from=50u to=60u
-meas tran hot_bleed avg @n.xdut.xpass.xmh.nsg13_hv_nmos[ids] from=50u to=60u
 let assist = abs(@n.xdut.xassist.xma4.nsg13_hv_nmos[ids]) + abs(@n.xdut.xassist.xma6.nsg13_hv_nmos[ids])
 meas tran assist_late avg assist from=50u to=60u
 
@@ -32,8 +30,6 @@ let value = 1e6 * (supply_early - supply_late)
 echo "iq_drift_ua = $&value"
 let value = 1e6 * abs(bleed)
 echo "bleed_ua = $&value"
-let value = 1e6 * abs(hot_bleed)
-echo "hot_bleed_ua = $&value"
 echo "vout_v = $&vout_late"
 let value = 1e6 * assist_late
 echo "assist_ua = $&value"

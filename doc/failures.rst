@@ -591,6 +591,31 @@ then settled at 0.955 V instead of 1.2 V, and the load step at typ read 230.7 mV
 108.6 mV over (single runs of 25 December 2026). Some state of the assist holds the gate up once
 it has been driven, which these runs did not save; the pull-up is not taken.
 
+The second attempt adds to the tail of the gain path's fast pair instead of pulling the gate
+directly: while the output stands above the level the pair's vsense half takes the extra tail
+current and pulls the gate up, and below the level the pair's DC cancels as before. Mirrored from
+the amplifier's excess output (20 and 60 um against its two 1 um diodes) it gave 1.374 and
+1.389 V at typ, but the excess output carries a little current at the level, and the loop bench at
+typ then read a reversed return ratio at DC. Taken from the assist's drive diode instead, a fifth
+of its current beyond the assist's own threshold of 6.9 mV, it gives 1.375 V at typ and leaves the
+loop benches at 49.2 (typ), 47.0 (slow_cold), 45.7 (fast_cold), 52.1 (slow_hot) and 50.7 degrees
+(fast_hot); the release's overshoot fell to 62.5 mV at slow_hot, 41.9 at slow_cold, 42.9 at
+fast_hot and 27.6 at fast_cold, and quiescent current stays 136.9 uA (single runs of 25 December
+2026, 08:15 to 09:10 UTC). The design takes it (XMTB in ldo_assist). The peak is still 55 mV over
+its limit: the gate must follow VIN at 2 V/us from the moment the output crosses 1.2 V, and a pull-up
+that grows with the overshoot acts only once the overshoot has grown. What is left is a feedforward
+from VIN's slope to the gate.
+
+Mismatch samples drawn anew
+---------------------------
+
+Adding XMTB changes the order in which the simulator draws every device's mismatch, so the 30
+samples at slow_cold are new ones. One of them now cycles with 7.7 mV peak to peak and gives a
+3-sigma output error of -4.16 % against 2 % (dc bench, 30 samples at slow_cold); the same draw with
+XMTB's drain on ground, so that it does nothing, reads the same -4.16 % and 7.7 mV, so the cycle is
+the circuit's own and not the boost's. The earlier samples met the row (-0.66 %), and the schematic
+core had shown such a cycle before (-7.86 % and 12.8 mV in W8). dc_output_mismatch stands open.
+
 Two capacitors were larger than one MIM may be
 ----------------------------------------------
 
@@ -676,6 +701,16 @@ adds a bleed that grows steeply with temperature: with the tap at 0.375 V and 8 
 2.5 uA at typ, 39.6 uA at slow_hot, 225 uA at fast_hot and 0.01 uA at slow_cold; the supply
 current at fast_hot is 547 uA, which no row limits. Both margins, 0.6 mV and 0.63 uA, are thin.
 Runs: ``signoff sim`` of one bench at one corner on copies, 25 December 2026, 06:55 to 07:10 UTC.
+
+The hot bleed was then taken out again. With it the loop bench at typ and no load read a return
+ratio of 108 dB at +178 degrees from 10 Hz to 100 Hz, where the circuit without it reads 131 dB at
+-14 degrees, and its post refused the run, so phase_margin had no figure at typ. A hot bleed of
+2 mm by 1 um (0.45 uA at typ) did the same. A transient of 4 ms at typ and 3.3 V with a 2 uA, 20 us
+kick at no load settled back to 1.19883 V with and without it, so the closed loop is not seen to
+run away; the reversal at DC says that with vsense held the rest of the circuit is unstable on its
+own, which the schedule's slow loop through the pass gate, the replica and the dump (signoff/pending,
+schedule_positive_loop) would explain, but that has not been shown. The undershoot at slow_hot and
+fast_hot stays open (single runs of 25 December 2026, 08:15 to 08:50 UTC).
 
 Self-test nodes beyond the rails at 3.6 V
 -----------------------------------------
