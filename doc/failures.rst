@@ -601,7 +601,7 @@ of its current beyond the assist's own threshold of 6.9 mV, it gives 1.375 V at 
 loop benches at 49.2 (typ), 47.0 (slow_cold), 45.7 (fast_cold), 52.1 (slow_hot) and 50.7 degrees
 (fast_hot); the release's overshoot fell to 62.5 mV at slow_hot, 41.9 at slow_cold, 42.9 at
 fast_hot and 27.6 at fast_cold, and quiescent current stays 136.9 uA (single runs of 25 December
-2026, 08:15 to 09:10 UTC). The design takes it (XMTB in ldo_assist). The peak is still 55 mV over
+2026, 07:50 to 08:10 UTC). The design takes it (XMTB in ldo_assist). The peak is still 55 mV over
 its limit: the gate must follow VIN at 2 V/us from the moment the output crosses 1.2 V, and a pull-up
 that grows with the overshoot acts only once the overshoot has grown. What is left is a feedforward
 from VIN's slope to the gate.
@@ -710,7 +710,7 @@ kick at no load settled back to 1.19883 V with and without it, so the closed loo
 run away; the reversal at DC says that with vsense held the rest of the circuit is unstable on its
 own, which the schedule's slow loop through the pass gate, the replica and the dump (signoff/pending,
 schedule_positive_loop) would explain, but that has not been shown. The undershoot at slow_hot and
-fast_hot stays open (single runs of 25 December 2026, 08:15 to 08:50 UTC).
+fast_hot stays open (single runs of 25 December 2026, 07:45 to 08:00 UTC).
 
 Self-test nodes beyond the rails at 3.6 V
 -----------------------------------------
