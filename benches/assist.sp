@@ -17,9 +17,7 @@ Xbias vin 0 nb pb ldo_bias
 Xea vin 0 nb pb vref vsense ea excess ldo_ea
 Ehold held 0 xea.dm 0 1
 Vhold held ea 0
-Xassist vin 0 nb pb excess vout boost ldo_assist
-* the boost output sinks from the gain path's tail; here it sinks from a source at the tail's level
-Vboost boost 0 0.5
+Xassist vin 0 nb pb excess vout ldo_assist
 Vo out 0 1.2
 Ro out vout 1
 

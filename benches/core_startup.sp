@@ -10,9 +10,9 @@ Vr ref 0 {vref}
 Rref ref vref 10k
 
 * CORE, PASS DEVICE AND ASSIST AS IN THE REGULATOR, NO LOAD
-Xcore vin 0 vref vout gate vout nb pb excess boost ldo_core
+Xcore vin 0 vref vout gate vout nb pb excess ldo_core
 Xpass vin 0 gate vout ldo_pass
-Xassist vin 0 nb pb excess vout boost ldo_assist
+Xassist vin 0 nb pb excess vout ldo_assist
 Cl vout 0 100p
 
 * BIAS PROBE

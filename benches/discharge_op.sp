@@ -15,10 +15,10 @@ Rref ref vref 10k
 .subckt ldo_blocks vin vss vref vout vsense nb
 Xbias vin vss nb pb ldo_bias
 Xea vin vss nb pb vref vsense ea excess ldo_ea
-Xgain vin vss nb pb ea vsense vref gate vout pr boost ldo_gain
+Xgain vin vss nb pb ea vsense vref gate vout pr ldo_gain
 Xdis vin vss nb pb vsense gate pr vout ldo_discharge
 Xpass vin vss gate vout ldo_pass
-Xassist vin vss nb pb excess vout boost ldo_assist
+Xassist vin vss nb pb excess vout ldo_assist
 .ends ldo_blocks
 
 * REGULATOR AND LOAD

@@ -1,4 +1,4 @@
-.subckt ldo_assist vin vss nb pb excess vout boost
+.subckt ldo_assist vin vss nb pb excess vout
 
 * CURRENT THRESHOLD
 * The amplifier's second output is mirrored 8:2 against Iu/4, so the pull-down starts at Iu/16
@@ -28,12 +28,6 @@ XMS2 drive trip vin vin sg13_hv_pmos w=2u l=0.5u ad=0.8p as=0.8p pd=4.8u ps=4.8u
 XMS3 drive trip vin vin sg13_hv_pmos w=2u l=0.5u ad=0.8p as=0.8p pd=4.8u ps=4.8u
 XMS4 drive trip vin vin sg13_hv_pmos w=2u l=0.5u ad=0.8p as=0.8p pd=4.8u ps=4.8u
 XMG drive drive vss vss sg13_hv_nmos w=10u l=0.5u ad=4p as=4p pd=20.8u ps=20.8u
-* TAIL BOOST
-* A fifth of the drive diode's current, beyond the same threshold, is added to the tail of the gain
-* path's fast pair (boost is its tail node). While the output stands above the level the pair's
-* vsense half takes it and pulls the gate up: VIN stepping out of dropout put 2.09 V on the output
-* at typ without it and 1.375 V with it. It carries no current in regulation.
-XMTB boost drive vss vss sg13_hv_nmos w=2u l=0.5u ad=0.8p as=0.8p pd=4.8u ps=4.8u
 XMZ1 drive nb z1 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u      $ Iu/8 holds the switch gate at ground while the chain is off
 XMZ2 z1 nb z2 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XMZ3 z2 nb z3 vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u

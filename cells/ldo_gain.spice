@@ -1,4 +1,4 @@
-.subckt ldo_gain vin vss nb pb ea vsense vref gate vout pr tg
+.subckt ldo_gain vin vss nb pb ea vsense vref gate vout pr
 
 * MC1 TO MC3, KC = 4
 * The amplifier's path sets the gate's DC balance and is the only one that is not scheduled, so
@@ -41,8 +41,7 @@ XMPR pr pr vin vin sg13_hv_pmos w=20u l=2u ad=8p as=8p pd=40.8u ps=40.8u
 
 * FAST PROPORTIONAL PATH
 * A second input pair whose halves reach the gate with opposite signs, so its DC cancels at any tail
-* current. The tail is Iu less a quarter of the replica current, down to a floor of Iu/4. The tail
-* node tg is a port: the assist adds to it while the output stands above the level. The
+* current. The tail is Iu less a quarter of the replica current, down to a floor of Iu/4. The
 * reference half is mirrored twice, because an input device with its drain on the gate would follow
 * vref and hold the gate a V_GS under it in dropout.
 XMGP gp vsense tg vss sg13_hv_nmos w=40u l=0.45u ad=16p as=16p pd=80.8u ps=80.8u

@@ -601,20 +601,33 @@ of its current beyond the assist's own threshold of 6.9 mV, it gives 1.375 V at 
 loop benches at 49.2 (typ), 47.0 (slow_cold), 45.7 (fast_cold), 52.1 (slow_hot) and 50.7 degrees
 (fast_hot); the release's overshoot fell to 62.5 mV at slow_hot, 41.9 at slow_cold, 42.9 at
 fast_hot and 27.6 at fast_cold, and quiescent current stays 136.9 uA (single runs of 25 December
-2026, 07:50 to 08:10 UTC). The design takes it (XMTB in ldo_assist). The peak is still 55 mV over
-its limit: the gate must follow VIN at 2 V/us from the moment the output crosses 1.2 V, and a pull-up
-that grows with the overshoot acts only once the overshoot has grown. What is left is a feedforward
-from VIN's slope to the gate.
+2026, 07:50 to 08:10 UTC). The peak is still 55 mV over its limit: the gate must follow VIN at
+2 V/us from the moment the output crosses 1.2 V, and a pull-up that grows with the overshoot acts
+only once the overshoot has grown.
+
+It is not taken: with it the selftest bench at typ stopped with "timestep too small" at 66.78 us,
+1.6 us after the test load's release, where the same bench on the circuit without it passes (count
+0, 33.6 mV under the test load). It stopped at the same time with the assist's first stage back at
+four times its diode, with the core drawn by the script of commit 52a48b6, with the boost device
+moved into the core and the assist's drive node as the port, and with the boost device's drain on
+ground so that it did nothing but its port stayed (single runs of ``signoff sim selftest`` at typ,
+25 December 2026, 08:10 to 09:05 UTC). A port that carries no current moving the stop points at a
+numerical knife-edge in the run after the release, which the fast_cold run shows too (signoff/pending,
+ldo:spec:selftest), rather than at the boost itself. What is left is finding that stop, and a
+feedforward from VIN's slope to the gate.
 
 Mismatch samples drawn anew
 ---------------------------
 
-Adding XMTB changes the order in which the simulator draws every device's mismatch, so the 30
-samples at slow_cold are new ones. One of them now cycles with 7.7 mV peak to peak and gives a
-3-sigma output error of -4.16 % against 2 % (dc bench, 30 samples at slow_cold); the same draw with
-XMTB's drain on ground, so that it does nothing, reads the same -4.16 % and 7.7 mV, so the cycle is
-the circuit's own and not the boost's. The earlier samples met the row (-0.66 %), and the schematic
-core had shown such a cycle before (-7.86 % and 12.8 mV in W8). dc_output_mismatch stands open.
+Adding the tail boost's device (above) changes the order in which the simulator draws every
+device's mismatch, so its 30 samples at slow_cold were new ones. Two of them missed: sample 30 lost
+regulation at 1.65 V and 10 and 20 mA (1.177 and 1.116 V, the amplifier's output 1.1 V under its
+diode), and sample 18 cycled with 7.7 mV peak to peak at 10 mA; the 3-sigma error read -4.16 %
+against 2 %. With the boost's drain on ground, the same draw, the same -4.16 % and 7.7 mV. The
+circuit without the device meets the row with its own draw (-0.66 %), and the schematic core had
+shown such a cycle before (-7.86 % and 12.8 mV in W8), so dc_output_mismatch holds on one draw
+and not on another (signoff/pending, mismatch_on_extracted_core). Runs: dc bench, 30 samples at
+slow_cold, 25 December 2026, 08:00 to 08:10 UTC.
 
 Two capacitors were larger than one MIM may be
 ----------------------------------------------

@@ -77,9 +77,9 @@ Rsup sup vin 0.5
 Vr ref 0 {{vref}}
 Rref ref vref 10k
 * the regulator as top/ldo.spice joins it, with its own loop closed and Mb's gate on the probe
-Xcore vin 0 vref vout gate vout nb pb excess boost mbg mbg_probe ldo_core
+Xcore vin 0 vref vout gate vout nb pb excess mbg mbg_probe ldo_core
 Xpass vin 0 gate vout ldo_pass
-Xassist vin 0 nb pb excess vout boost ldo_assist
+Xassist vin 0 nb pb excess vout ldo_assist
 Cl vout 0 100p
 Iload vout 0 {{iload}}
 .nodeset v(vout)=1.2 v(gate)={{vdd-0.7}} v(nb)=0.85 v(pb)={{vdd-0.95}}

@@ -7,7 +7,7 @@
 .include ../cells/ldo_assist.spice
 
 .subckt ldo vin vss vref vout vsense nb
-Xcore vin vss vref vsense gate vout nb pb excess boost ldo_core
+Xcore vin vss vref vsense gate vout nb pb excess ldo_core
 Xpass vin vss gate vout ldo_pass
-Xassist vin vss nb pb excess vout boost ldo_assist
+Xassist vin vss nb pb excess vout ldo_assist
 .ends ldo

@@ -107,16 +107,21 @@ the blocks' schematics and places them by hand:
   gain stage's second pair, and the mirrors are interdigitated units between dummies
 - every resistor is a chain of identical rppd or rhigh units with a dummy at each end of a group
 - every stub rises on Metal2 to a Metal3 track above its row, and a net that leaves its row runs on
-  a Metal4 trunk at the right, where the ports are labelled
+  a Metal4 trunk at the right, where the ports are labelled; a trunk spans only its own tracks and
+  plate straps
+- no two nets that move at the loop's frequencies run side by side: a quiet net (vss, vin, nb, pb)
+  or a grounded shield goes between them, on the channels and among the trunks
 - the five MIM capacitors sit in a column over the devices, and Cc1 and the schedule's 20 pF are
   cut into two and four parallel units because one MIM may cover 5625 um2 at most
 
 ![ldo_core](doc/figures/ldo_core_layout.png)
 
 The picture comes from `make layout-picture`. The drawing is a sparse first cut: every net of a row
-has its own track in the row's channel, and tracks 2 um apart, with trunks 3 um apart, keep the
-coupling between the gate, vsense, vref and ea low enough (at a 0.7 um pitch the loop lost 9
-degrees at typ), at the cost of an area of 150,240 um2.
+has its own track in the row's channel, 2 um apart, with trunks 3 um apart and shields between
+moving nets. At a 0.7 um pitch and unshielded the loop lost 9 degrees at typ; at 2 um, still
+unshielded, it read 41.4 degrees at fast_cold, where the shields, trunks cut to their reach and the
+fast pair's mirror nodes placed nearest their trunks give 46.3 (`doc/failures.rst`, The drawn
+core's wiring cost margin). The shields take the area from 150,240 to about 260,000 um2.
 
 `signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
 extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
