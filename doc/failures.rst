@@ -619,15 +619,17 @@ feedforward from VIN's slope to the gate.
 Mismatch samples drawn anew
 ---------------------------
 
-Adding the tail boost's device (above) changes the order in which the simulator draws every
-device's mismatch, so its 30 samples at slow_cold were new ones. Two of them missed: sample 30 lost
-regulation at 1.65 V and 10 and 20 mA (1.177 and 1.116 V, the amplifier's output 1.1 V under its
-diode), and sample 18 cycled with 7.7 mV peak to peak at 10 mA; the 3-sigma error read -4.16 %
-against 2 %. With the boost's drain on ground, the same draw, the same -4.16 % and 7.7 mV. The
-circuit without the device meets the row with its own draw (-0.66 %), and the schematic core had
-shown such a cycle before (-7.86 % and 12.8 mV in W8), so dc_output_mismatch holds on one draw
-and not on another (signoff/pending, mismatch_on_extracted_core). Runs: dc bench, 30 samples at
-slow_cold, 25 December 2026, 08:00 to 08:10 UTC.
+The extracted core's devices take their mismatch in the order in which the extraction lists them,
+so every change of the layout draws new samples. With the shielded layout, the 30 samples at
+slow_cold give a 3-sigma output error of -4.16 % against 2 % (W13): sample 30 loses regulation at
+1.65 V and 10 and 20 mA (1.177 and 1.116 V, the amplifier's output 1.1 V under its diode), and
+sample 18 cycles with 7.7 mV peak to peak at 10 mA. The same -4.16 % and 7.7 mV came from copies
+with the tail boost (above) acting, with its device at other sizes and with its drain on ground
+(dc bench, 30 samples at slow_cold, 25 December 2026, 08:00 to 08:10 UTC), so neither the boost nor
+its draw causes them. The unshielded layout of W11 and W12 met the row at every corner (-0.71 %),
+a copy with the shields but with the trunks at full height read -0.66 % at slow_cold (single run of
+06:40 UTC), and the schematic core had shown such a cycle before (-7.86 % and 12.8 mV in W8), so
+the row holds on some draws and not on others. dc_output_mismatch stands open at slow_cold.
 
 Two capacitors were larger than one MIM may be
 ----------------------------------------------

@@ -137,7 +137,11 @@ catch. `signoff run signoff/ldo_core.toml` on a clone of commit fbd7b69 (25 Dece
 
 The regulator's configuration, `signoff/ldo.toml`, simulates ldo_core as extracted from this GDS in
 every bench that instantiates the regulator, except discharge_op, which reads device operating
-points that the extracted netlist does not name and joins the four schematic blocks itself.
+points that the extracted netlist does not name and joins the four schematic blocks itself. The
+local loop of Mf and Mb is measured on the extracted core by a command bench,
+`python3 -m ldopy.local_loop`: it finds Mb in the extracted netlist by its nets, moves its gate onto
+a new port and runs Tian's probe there at no load and 20 mA, with the regulator's own loop closed
+(rows local_loop_margin_noload and local_loop_margin_full, at least 45 degrees).
 
 ## Getting started
 
@@ -174,7 +178,7 @@ other self-test runs in W12; both stand in the open items. The whole run W12 too
 | `top/` | the regulator `ldo`, the whole IP `ldo_bist`, and `bist_logic`, the sequencer's cosimulation wrapper |
 | `rtl/` | `bist_sequencer.sv` and its build for d_cosim |
 | `benches/` | plain ngspice decks, one a row group of the specification |
-| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`), and the device stress report (`stress.py`) |
+| `ldopy/` | measurement code (deviation, recovery, loop gain and margins, dropout, sdo decoding), gm/ID lookup, and the small-signal loop model (`loopmodel.py`) with its netlist reader and role finder (`netlist.py`), its extraction from an ngspice operating point (`extract.py`) and its sweeps and command line (`loopsizing.py`, run as `python3 -m ldopy.loopmodel`), and the measurement of LU.b and the wide-metal spacings on a GDS (`gds_rules.py`, run on the drawn core by `make gds-rules`), the device stress report (`stress.py`), and the local loop's command bench (`local_loop.py`) |
 | `sizing/` | the gm/ID sweep and the tables it wrote |
 | `layout/` | `ldo_core.py`, the gdstk script that draws the core from the kit's PCells |
 | `model/` | not built yet: the Verilog-A model |
