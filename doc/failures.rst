@@ -628,7 +628,7 @@ with the tail boost (above) acting, with its device at other sizes and with its 
 (dc bench, 30 samples at slow_cold, 25 December 2026, 08:00 to 08:10 UTC), so neither the boost nor
 its draw causes them. The unshielded layout of W11 and W12 met the row at every corner (-0.71 %),
 a copy with the shields but with the trunks at full height read -0.66 % at slow_cold (single run of
-06:40 UTC), and the schematic core had shown such a cycle before (-7.86 % and 12.8 mV in W8), so
+25 December 2026, before 06:40 UTC), and the schematic core had shown such a cycle before (-7.86 % and 12.8 mV in W8), so
 the row holds on some draws and not on others. dc_output_mismatch stands open at slow_cold.
 
 Two capacitors were larger than one MIM may be
