@@ -95,10 +95,10 @@ Findings on the plan
        the layout script draws the core again (build ``make layout``); the missing Via4 under Cc1
        is a patch of the layout script, for LVS.
      - the faults check of signoff
-     - W11: the missing via is caught by LVS of ldo_core. Cc1 to ground cannot be judged, because
-       step_overshoot already misses at slow_hot with the core extracted (on the schematic core it
-       read 125.5 mV over at typ). Rf shorted moved no row by more than 0.2 degree or 0.1 mV and
-       is not planted (open items).
+     - W13: all three planted faults are caught: the missing via by LVS of ldo_core, Cc1 to ground
+       by step_overshoot (166.1 mV at slow_hot), and the ea capacitor typed at 15 um for 48 um by
+       phase_margin (-36.4 degrees at slow_cold). Rf shorted moved no row by more than 0.2 degree
+       or 0.1 mV; it stays a listed miss, and the ea-capacitor slip takes its place (open items).
    * - DR11
      - The ladder taps settle with a time constant near 40 us after power-up.
      - costs test time
@@ -261,8 +261,10 @@ Review of the amended plan
      - Mf keeps its bias at every load and the dump adds conductance at gb, so the capture pole rises
        with the load. The fast pair's tail does follow the load, because its drains have no
        headroom for a steering pair at 1.65 V; its mirrors' poles stay above 50 MHz at its floor.
-       The local loop's margin is not printed yet.
-     - ``loop`` at typ, margins above. A bench for the local loop's margin is an open item.
+       The local loop of Mf and Mb, broken at Mb's gate in the extracted core, keeps 81 degrees or
+       more at no load and 80 or more at 20 mA.
+     - ``loop`` at typ, margins above; ``local_loop`` in W13: 81.1 to 98.3 degrees at no load and
+       80.2 to 134.0 at 20 mA over the five corners, the worst at fast_hot.
    * - AR4
      - One schedule for both paths keeps too little margin; the test load's slope spreads 0.82 to
        1.54 times.

@@ -753,6 +753,15 @@ bench takes KLU (88 s instead of 142 s at typ, the same figures). W11 then took 
 8 cores and 197 CPU minutes, still over the 30 minutes, with the five selftest runs, about 16
 minutes each, on its critical path.
 
+The run's own folders show the order: the check starts the rows' benches in the order of the
+limits file, so the five selftest runs began only 11.3 minutes in, after the 160 dc and 150 window
+runs, and the startup runs took 19.4 CPU minutes beside them. The startup and vin_step benches now
+take KLU as well (119 to 122 s instead of 201 to 372 s a startup run, the same figures), and the
+core's configuration runs beside the regulator's instead of after it. W13 then took 29.0 minutes
+on 8 cores and 168 CPU minutes, and W14, the same work on the next commit, 34.1 minutes and 200 CPU
+minutes, its selftest runs taking 650 to 1,031 s each against 534 to 861 s in W13, so the time
+still stands open.
+
 Mb's headroom against the hot step
 ----------------------------------
 

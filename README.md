@@ -43,55 +43,62 @@ with a pass bit.
 
 ## Results
 
-From the whole run W12, the last CI run: `.ci/run` on a clean clone of commit 52a48b6 with an
-empty HOME on 25 December 2026 (04:34 to 05:05 UTC, 8 cores, 30.7 minutes and 175 CPU minutes,
-just over the 30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml`
-gave SIGNOFF OPEN and `signoff run signoff/ldo_core.toml` SIGNOFF PASS. W11 (commit 8d63da7, the
-same circuit and benches) gave the same verdicts and the same figure for every row. The core
-(ldo_bias, ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass
-device, the assist and the self-test blocks as schematics, with no mismatch unless the row says
-so, at five corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C;
-fast_cold and fast_hot ff 3.6 V at -40 and 125 C). The commits after 52a48b6 change only the
-documents and the open items.
+From the whole run W14, the last CI run: `.ci/run` on a clean clone of commit c8a2148 with an
+empty HOME on 25 December 2026 (09:37 to 10:11 UTC, 8 cores, 34.1 minutes and 200 CPU minutes, over
+the 30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml` gave
+SIGNOFF OPEN and `signoff run signoff/ldo_core.toml`, run beside it, SIGNOFF PASS. W13, the run
+before it (commit 0ca3de8, the same circuit and benches, 09:05 to 09:34 UTC, 29.0 minutes and 168
+CPU minutes), gave the same figures for every row and failed only because dc_output_mismatch at
+slow_cold was not yet on the list of open items. The commits after c8a2148 change only the
+documents and the open items. The core (ldo_bias, ldo_ea, ldo_gain and
+ldo_discharge) is simulated as extracted from its layout, the pass device, the assist and the
+self-test blocks as schematics, with no mismatch unless the row says so, at five corners (typ tt
+3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at
+-40 and 125 C).
 
-| row | limit | W12: worst, where | status |
+| row | limit | W14: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 100.7 mV at slow_hot, 84.9 mV at fast_hot (71.8 mV at typ) | met at typ, slow_cold and fast_cold; open |
-| step_overshoot | 80 mV | 82.2 mV at slow_hot (50.6 mV at typ) | met at four corners; open |
+| step_undershoot | 80 mV | 98.2 mV at slow_hot, 82.5 mV at fast_hot (69.9 mV at typ) | met at typ, slow_cold and fast_cold; open |
+| step_overshoot | 80 mV | 75.7 mV at slow_hot (46.4 mV at typ) | met |
 | step_recovery (stretch) | 10 us | 1.39 us at slow_cold | met |
-| phase_margin, 0 to 20 mA | 45 deg | 41.4 deg at fast_cold, 42.8 at slow_cold; 49.1 at typ | met at three corners; open |
+| phase_margin, 0 to 20 mA | 45 deg | 46.3 deg at fast_cold, 1 mA (49.2 at typ) | met |
 | startup_output | +-2 % | -0.15 % at slow_hot | met |
 | startup_bias | 1 uA | 3.77 uA at slow_cold | met |
 | dropout, slow_hot | 300 mV | 292.6 mV | met |
 | quiescent_current, typ | 140 uA | 136.9 uA | met |
 | dc_output, 1.65 and 3.6 V | +-2 % | -0.17 % at slow_hot | met |
-| dc_output_mismatch, 3 sigma of 30 | +-2 % | -0.71 % at slow_hot | met (see the open item mismatch_on_extracted_core) |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | -4.16 % at slow_cold (-0.70 % worst at the other corners) | open |
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
-| selftest_typ | pass 1 | pass 1, count 0, 34.1 mV under the test load | met |
-| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 3 at slow_cold; no count at fast_cold (simulator stop) | open |
+| selftest_typ | pass 1 | pass 1, count 0, 33.6 mV under the test load | met |
+| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 4 at slow_cold; no count at fast_cold (simulator stop at 66.5 us) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
-| discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (6.4 at typ, no load) | open |
+| discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
 | discharge_mb_saturated (project row) | 0 V | -45 mV at slow_cold | open |
-| vin_step_peak (project row) | 1.32 V | 2.08 V at typ | open |
+| local_loop_margin, no load and 20 mA (project rows) | 45 deg | 81.1 and 80.2 deg at fast_hot | met |
+| vin_step_peak (project row) | 1.32 V | 2.09 V at typ, 2.00 V at fast_hot | open |
 | vin_step_settled (project row) | +-2 % | -0.17 % at slow_hot | met |
 | bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at fast_cold | met |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0 | met |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
-| DRC, LVS, extraction of ldo_core | clean | clean, 150,240 um2 | met |
+| DRC, LVS, extraction of ldo_core | clean | clean, 259,450 um2 | met |
+| planted faults | caught | Cc1 to ground: 166.1 mV over at slow_hot; CEA at 15 um: -36.4 deg at slow_cold; Cc1's via left out: LVS | met |
 
-The drawn core costs the step and the margin what the schematic core had in hand. On the
-schematic core every margin read 45.1 degrees or more and the overshoot 77.8 mV at its worst;
-extracted, the margin misses at slow_cold and fast_cold, the overshoot at slow_hot and the
-undershoot at fast_hot, while slow_cold's undershoot improves from 106.9 to 76.7 mV. The wiring's
-capacitance between tracks cost 9 degrees at typ at the first track pitch, and the wider channels
-now drawn bring it within 1 degree. The planted fault that returns Cc1 to ground cannot be judged
-while step_overshoot misses without it, so it stands open; the planted missing via is caught by
-LVS. The causes and the attempts are in `doc/failures.rst`, the crossings in `doc/crossings.rst`,
-the first sort-yield run in `doc/sort_yield.rst`, the device stress in `doc/stress.rst`, and the
-design-review findings in `doc/design_review.rst`.
+The drawn core first cost the margin and the release what the schematic core had in hand. The
+extracted netlist showed where: couplings between neighbouring tracks and trunks, and the full-height
+trunks of the gain path's fast-pair mirror nodes. Shields between moving nets, trunks cut to their
+reach and those three trunks placed nearest the rows bring the margin back to 46.3 degrees at its
+worst (41.4 before), and a stronger first stage of the assist meets the release at slow_hot (75.7
+mV, 82.2 before). The hot corners' undershoot is the pass device's weak inversion at no load; the
+hot bleed that met it reversed the loop bench's return ratio at DC and was taken out. The planted
+faults that return Cc1 to ground and shrink the ea capacitor are now caught, as is the missing via.
+The shielded layout draws new mismatch samples, and one set misses dc_output_mismatch at slow_cold.
+The causes and the attempts are in `doc/failures.rst`, the crossings in `doc/crossings.rst`, the
+first sort-yield run in `doc/sort_yield.rst`, the device stress in `doc/stress.rst`, and the
+design-review findings in `doc/design_review.rst`. The crossings, the sort-yield and the stress runs
+were made on the unshielded core of W12 and have not been run again.
 
 ## The drawn core
 
@@ -126,12 +133,12 @@ core's wiring cost margin). The shields take the area from 150,240 to about 260,
 `signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
 extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
 plants one fault, the Via4 from Cc1's bottom plate to gb left out of the script, which LVS must
-catch. `signoff run signoff/ldo_core.toml` on a clone of commit fbd7b69 (25 December 2026, 02:26 to
-02:36 UTC, outside the project folder, so the lock was not compared) gave SIGNOFF PASS:
+catch. In W14 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
+compared) gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
-| drc, lvs, pex | pass; 150,240 um2 |
+| drc, lvs, pex | pass; 259,450 um2 |
 | core_startup_bias, at least 1 uA | met: 3.77 uA at slow_cold to 8.06 uA at fast_hot |
 | faults | the missing via is caught by LVS |
 
@@ -165,9 +172,10 @@ On a fresh machine, as root:
 `make setup` installs the Debian packages and a Python environment in `build/venv`, and checks
 that the tools and the kit are there. `.ci/run` runs the second command and prints
 `signoff/pending`. The main job took 9 to 11 minutes of one core at typ on the schematic core
-(single runs of 25 December 2026), against the 5 minutes planned, and about 16 minutes beside the
-other self-test runs in W12; both stand in the open items. The whole run W12 took 30.7 minutes on
-8 cores and 175 CPU minutes. While designing,
+(single runs of 25 December 2026), against the 5 minutes planned, and 13.8 minutes at typ with the
+core extracted, beside two other runs (single run of 08:38 UTC); it stands in the open items. The whole run took 29.0
+minutes and 168 CPU minutes in W13 and 34.1 minutes and 200 CPU minutes in W14 on 8 cores, the
+same work, with the core's configuration beside the regulator's. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
