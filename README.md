@@ -43,7 +43,7 @@ with a pass bit.
 
 ## Results
 
-From the whole run W14, the last CI run: `.ci/run` on a clean clone of commit c8a2148 with an
+W15, the last CI run (a fresh clone of cfefb2c, CI=true, an empty HOME, 10:13 to 10:42 UTC, 29.3 minutes), gave the same verdicts and the same value for every row and corner as W14, from which this table comes. From the whole run W14: `.ci/run` on a clean clone of commit c8a2148 with an
 empty HOME on 25 December 2026 (09:37 to 10:11 UTC, 8 cores, 34.1 minutes and 200 CPU minutes, over
 the 30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml` gave
 SIGNOFF OPEN and `signoff run signoff/ldo_core.toml`, run beside it, SIGNOFF PASS. W13, the run
@@ -56,7 +56,7 @@ self-test blocks as schematics, with no mismatch unless the row says so, at five
 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at
 -40 and 125 C).
 
-| row | limit | W14: worst, where | status |
+| row | limit | W14 and W15: worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 98.2 mV at slow_hot, 82.5 mV at fast_hot (69.9 mV at typ) | met at typ, slow_cold and fast_cold; open |
 | step_overshoot | 80 mV | 75.7 mV at slow_hot (46.4 mV at typ) | met |
