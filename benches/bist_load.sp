@@ -17,19 +17,22 @@ XMNb nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 Vhold out_src 0 1.2
 Rout out_src vout 0.1
 
-* ENABLE
-Ven en_src 0 PWL(0 0 1u 0 1.005u {vdd} 7u {vdd} 7.005u 0)
+* TEST MODE AND ENABLE
+* en rises 8 us after test, the sequencer's 80 settle cycles at 10 MHz.
+Vtest test_src 0 PWL(0 0 1u 0 1.005u {vdd})
+Rtest test_src test 1k
+Ven en_src 0 PWL(0 0 9u 0 9.005u {vdd} 15u {vdd} 15.005u 0)
 Ren en_src en 1k
 
-XDUT vin 0 nb vref vout en bist_load
+XDUT vin 0 nb vref vout test en bist_load
 
 .control
 save vref i(Vhold)
-tran 10n 12u
+tran 10n 20u
 let load_ma = -1000*i(Vhold)
 
 * FINAL CURRENT
-meas tran i_final_ma avg load_ma from=5.5u to=6.9u > /dev/null
+meas tran i_final_ma avg load_ma from=13.5u to=14.9u > /dev/null
 let low_mark = 0.1*i_final_ma
 let high_mark = 0.9*i_final_ma
 

@@ -1,4 +1,4 @@
-.subckt bist_load vin vss nb vref vout en
+.subckt bist_load vin vss nb vref vout test en
 * CONTROL LOGIC
 * active follows en up at once, and stays up after en falls until the load
 * current has ramped below about 1% (quiet high). Everything except the
@@ -27,10 +27,18 @@ XR1 vref vfilt vss rhigh w=1u l=135u $ 200 kOhm; with XC1 a 0.4 us filter on a s
 XC1 vfilt vss cap_cmim w=37u l=37u $ 2 pF absorbs the input's charge kick
 
 * REFERENCE CORE
-* Ir = vref/R1 = 5 uA in a loop of A1 and P1. It runs whenever nb is biased, so
-* the mirror line pg is settled when active rises. The tail takes half of an
-* ldo_bias unit (4u/2u at Iu).
-XMN10 tail1 nb vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ Iu/2, about 2.7 uA at typ
+* Ir = vref/R1 = 5 uA in a loop of A1 and P1. It runs while test is high, so the
+* mirror line pg has the sequencer's settle cycles (8 us) to settle before
+* active rises. The tail takes half of an ldo_bias unit (4u/2u at Iu).
+XMN10 tail1 nb tail0 vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ Iu/2, about 2.7 uA at typ
+XMN13 tail0 test vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ tail switch, a few mV at Iu/2
+
+* OFF STATE
+* With the tail open pg is held at VIN, so every copy is off, and the two
+* detector outputs are held high as their pull-ups hold them while idle.
+XMP64 pg test vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ static pull-up, minimum drive
+XMP65 quiet test vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP64
+XMP66 full test vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP64
 XMN11 pg vfilt tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 8 um2: 3.5 mV offset (1 sigma), 0.3% of Ir
 XMN12 mirror1 fb1 tail1 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ matched to XMN11
 XMP10 mirror1 mirror1 vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ long, low gain mirror load
@@ -129,11 +137,11 @@ XMN46 q q vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ 
 * FLOOR ON Q
 * Once the ramp passes the window M2 outruns the 8 uA copy and q would fall to
 * 0 V, so the fall would start late and then catch up. Mq holds q where Dw
-* carries about 10 nA (0.2% of its full scale); the stack is 0.25 uA into
-* 25 Dw fingers.
-XMP62 vq pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ 0.25 uA into the replica stack
-XMN62 vq vq vq2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ replica of Mq at its working density
-XMN63 vq2 vq2 vss vss sg13_hv_nmos w=100u l=1u ng=25 ad=40p as=40p pd=200.8u ps=200.8u $ 25 Dw fingers set Dw's floor near 10 nA
+* carries about 10 nA (0.2% of its full scale); the stack is 0.5 uA into
+* 50 Dw fingers, enough to charge its 1 pF within the settle cycles.
+XMP62 vq pg vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ 0.5 uA into the replica stack
+XMN62 vq vq vq2 vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ replica of Mq at its working density
+XMN63 vq2 vq2 vss vss sg13_hv_nmos w=200u l=1u ng=50 ad=80p as=80p pd=400.8u ps=400.8u $ 50 Dw fingers set Dw's floor near 10 nA
 XC62 vq vss cap_cmim w=26u l=26u $ 1 pF holds vq
 XMP63 q_in activeb vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ drain switch
 XMN64 q_in vq q vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ Mq, sized for the 1 uA it supplies past the window
@@ -159,13 +167,13 @@ XMN55 n5 late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2
 * FLOOR ON X
 * Below the ramp window the sink exceeds 45 uA. Mk then feeds the difference
 * and holds x where D1 carries about 125 nA, so the output starts from just
-* below conduction instead of from 0 V. The replica stack (0.25 uA into two
-* D1 fingers) runs with the reference core; Mk is fed once x is released.
+* below conduction instead of from 0 V. The replica stack (0.5 uA into four
+* D1 fingers) starts with the reference core; Mk is fed once x is released.
 * The 1 pF on vk keeps Mk's gate from being bootstrapped up with x, which
 * otherwise overshoots to 0.9 V on release.
-XMP56 vk pg vin vin sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ 0.25 uA into the replica stack
-XMN56 vk vk vk2 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ replica of Mk at its working density
-XMN57 vk2 vk2 vss vss sg13_hv_nmos w=4u l=0.8u ng=2 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ two D1 fingers set the floor near 125 nA
+XMP56 vk pg vin vin sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ 0.5 uA into the replica stack
+XMN56 vk vk vk2 vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ replica of Mk at its working density
+XMN57 vk2 vk2 vss vss sg13_hv_nmos w=8u l=0.8u ng=4 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ four D1 fingers set the floor near 125 nA
 XC56 vk vss cap_cmim w=26u l=26u $ 1 pF holds vk
 XMP58 k_in xreset vin vin sg13_hv_pmos w=10u l=0.5u ng=1 ad=4p as=4p pd=20.8u ps=20.8u $ feeds Mk once x is released
 XMN59 k_in vk x vss sg13_hv_nmos w=26u l=1u ng=2 ad=10.4p as=10.4p pd=52.8u ps=52.8u $ Mk, supplies up to 30 uA past the window

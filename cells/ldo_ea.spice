@@ -54,13 +54,13 @@ XMME2 ce2 dm se2 vss sg13_hv_nmos w=3u l=3u ad=1.2p as=1.2p pd=6.8u ps=6.8u
 XRME2 se2 vss vss rppd w=1u l=300u
 
 * CASCODE BIAS
-XRPC vin pa vss rhigh w=1u l=28u                                                  $ 40 kOhm, about 0.2 V across the folding sources
-XMPC pcas pcas pa vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMNC pcas nb vss vss sg13_hv_nmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XRPC vin pa vss rhigh w=1u l=56u                                                  $ 80 kOhm, about 0.2 V across the folding sources at Iu/2
+XMPC pcas pcas pa vin sg13_hv_pmos w=8u l=4u ad=3.2p as=3.2p pd=16.8u ps=16.8u     $ a cascode unit at its current
+XMNC pcas nb vss vss sg13_hv_nmos w=4u l=4u ad=1.6p as=1.6p pd=8.8u ps=8.8u       $ about Iu/2
 
 * MIRROR CASCODE BIAS
 * The mirror outputs are cascoded so that ea and excess, at different levels, draw the same current.
-XMPN ncas pb vin vin sg13_hv_pmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u
-XMNN ncas ncas nr vss sg13_hv_nmos w=8u l=2u ad=3.2p as=3.2p pd=16.8u ps=16.8u     $ the cascodes' density at Iu
-XRNN nr vss vss rppd w=1u l=375u                                                  $ 100 kOhm sets about 0.3 V across the mirror outputs
+XMPN ncas pb vin vin sg13_hv_pmos w=8u l=4u ad=3.2p as=3.2p pd=16.8u ps=16.8u     $ about Iu/2
+XMNN ncas ncas nr vss sg13_hv_nmos w=8u l=4u ad=3.2p as=3.2p pd=16.8u ps=16.8u     $ the cascodes' density, at Iu/2
+XRNN nr vss vss rppd w=1u l=750u                                                  $ 200 kOhm sets about 0.3 V across the mirror outputs
 .ends ldo_ea

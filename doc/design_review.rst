@@ -280,6 +280,24 @@ Review of the amended plan
        the output collapsed under load, before the dump's drain moved to vout (see AR1); with
        mismatch at fast_cold one sample draws 0.61 uA at 20 mA (W6).
 
+Review of the whole macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - status
+     - fix built
+     - covering run and what it showed
+   * - MR1
+     - Settled and idle, the macro drew 151.4 uA at typ.
+     - fixed
+     - Test load's reference core off outside test mode; amplifier's cascode biases at Iu/2.
+     - ``iq`` on the whole macro: 137.7 uA.
+
 Departures from the architecture
 --------------------------------
 
@@ -313,9 +331,9 @@ Departures from the architecture
    * - ldo_ea
      - folded pair at 2 x 10 uA
      - One tail of 2 Iu without degeneration, folding sources of 2.5 Iu a side so that a fold never
-       empties, and cascoded mirror outputs from their own bias (about 35 uA from VIN in all). A
-       third of the reference side's fold reaches ea and two thirds form the second output
-       (excess) for ldo_assist, so the amplifier's transconductance is gm/3 of its pair.
+       empties, and cascoded mirror outputs whose two bias branches run at Iu/2 (about 33 uA from
+       VIN in all). A third of the reference side's fold reaches ea and two thirds form the second
+       output (excess) for ldo_assist, so the amplifier's transconductance is gm/3 of its pair.
    * - ldo_assist
      - a pull-down bounded near 1 mA, referred to the loop's own amplifier with a 6 to 8 mV threshold
      - The threshold is Iu/16 of excess current, 7.1 mV at typ, 6.4 and 5.7 mV at slow_cold and

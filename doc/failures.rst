@@ -631,6 +631,18 @@ a copy with the shields but with the trunks at full height read -0.66 % at slow_
 25 December 2026, before 06:40 UTC), and the schematic core had shown such a cycle before (-7.86 % and 12.8 mV in W8), so
 the row holds on some draws and not on others. dc_output_mismatch stands open at slow_cold.
 
+Halving the amplifier's cascode biases (Quiescent current read before the schedule settled, below)
+changed the core's layout, and with it every extracted sample's draw. The 30 samples at slow_cold
+then read -25.44 % at 3 sigma (22:07 UTC): sample 13 loses regulation at 10 and 20 mA (0.903 and
+0.686 V) with the amplifier's output at ground, and samples 8 and 21 read -7.45 and -1.35 %. The
+same run on the layout before the change still reads -4.16 %, with sample 30 alone out of the
+band (22:14 UTC). The schematic core keeps its draws through a change of sizes, so it tells the
+change's own effect: every sample moved by -0.02 to -0.04 %, samples 13 and 27 read -2.29 and
+-13.23 % before and after, and sample 14, -0.06 % before, stopped with 'timestep too small' at
+51.9 us, 5 us into a flat 1 mA stretch with the output, gate and ea settled (22:11 UTC, copies of
+the project with the dc deck's probe renamed to the schematic's net). Every current that the
+quiescent row could give up lies in the core, so no such change can keep the extracted draws.
+
 Two capacitors were larger than one MIM may be
 ----------------------------------------------
 
@@ -779,3 +791,34 @@ at 2 by 1 um and the follower at Iu; the four discharge_op rows stay open. A low
 hot step and a higher one the cold headroom, so what is left is a gb that follows the thresholds
 (a follower of the other type, or a level shift in Mb's gate drive), and a vbase whose conductance
 does not grow with the scheduled current at 20 mA.
+
+Quiescent current read before the schedule settled
+---------------------------------------------------
+
+The iq bench read the regulator alone 50 to 60 us after its supply ramp and gave 136.9 uA at typ.
+The schedule node rx charges its 20 pF from the replica's few tens of nA, so rx, pr and the
+discharge path's cx and kx still move 200 to 450 us after the ramp, and the supply current rises by
+about 6 uA after that window; the bench's drift figure compared 40 to 50 us with 50 to 60 us and
+could not see it. The self-test circuits drew another 8.2 uA with the test mode off, all of it in
+the test load's reference core, which ran whenever nb was biased. The whole macro, reset and idle,
+read 151.37 uA once settled (iq bench at typ, 21:50 UTC).
+
+The bench now runs the whole ldo_bist idle after reset and reads from 1.2 to 1.4 ms. A copy of the
+macro with a zero-volt source in each block's supply (schematic core, typ) gave 11.4 uA for the
+bias, 38.4 for the amplifier, 33.7 for the gain stage, 45.6 for the discharge path, 15.8 through
+the pass device, 0.1 for the assist and 8.2 for the test load. Two changes take 13.8 uA out:
+
+- The test load's reference core runs only while test_en is high. A switch opens its tail, and
+  pull-ups hold pg, quiet and full high, as they stand while idle.
+- The amplifier's two cascode bias branches run at Iu/2 at their old current density, with twice
+  the resistance, so pcas and ncas keep their levels (38.4 to 32.8 uA).
+
+With the tail switched, the replica stacks that set the floors on x and q start from zero when
+test_en rises. At 0.25 uA into their 1 pF, vk was still 0.2 V short of its level at slow_cold when
+load_en rose 8 us later. They now run at 0.5 uA into twice the devices, at the same density, and
+reach their levels within 0.1 mV by then at slow_cold, slow_hot and fast_cold. The bist_load bench
+raises test 8 us before en. At typ, slow_cold and fast_hot, the corners run on both circuits, it
+reads the same final current and 10 to 90 % times within 0.2 % and a peak slope 1.2 % higher
+(single runs, 21:53 to 21:56 UTC). The macro reads 137.71 uA at typ with the core extracted
+(21:58 UTC). The drawn core grows from 259,450 to 273,820 um2 with the longer bias
+resistors.

@@ -111,7 +111,7 @@ BLOCKS = {
         ('n', ['dn', 'MIS1', 'MIR1', 'MIR2', 'MIS2', 'dn', 'dn', 'MT1', 'MT2', 'dn', 'MNC']),
         ('n', ['dn', 'MMD1', 'MME1', 'MMD2', 'MMO', 'MMD3', 'MME2', 'dn', 'NMO', 'NME1', 'NME2', 'MNN']),
         ('r', [('RMD1', 8), ('RME1', 8), ('RMD2', 8), ('RMO', 8), ('RMD3', 8), ('RME2', 8),
-               ('RNN', 10), ('RPC', 1)]),
+               ('RNN', 20), ('RPC', 2)]),
         ('p', ['dp', 'MPS1', 'MPR1', 'MPS2', 'MPR2', 'MPS3', 'MPR3', 'MPS4', 'MPR4', 'dp', 'MPN', 'MPC']),
         ('p', ['dp', 'MCS1', 'MCR', 'MCS2', 'MCE1', 'MCS3', 'MCE2', 'dp']),
     ],

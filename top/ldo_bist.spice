@@ -23,7 +23,7 @@ Xdown_above vout vss above_hv above bist_leveldown
 Xdown_below vout vss below_hv below bist_leveldown
 
 * TEST LOAD
-Xload vin vss nb vref vout load_en_hv bist_load
+Xload vin vss nb vref vout test_en_hv load_en_hv bist_load
 
 * WINDOW COMPARATOR
 Xdivider vss vout test_en_hv div bist_divider
