@@ -297,6 +297,12 @@ Review of the whole macro
      - fixed
      - Test load's reference core off outside test mode; amplifier's cascode biases at Iu/2.
      - ``iq`` on the whole macro: 137.7 uA.
+   * - MR2
+     - At ss, 3.6 V, -40 C the clock level-up stops switching above 1.14 V, so dips under the window
+       go uncounted.
+     - open
+     - None yet.
+     - No bench runs it; ``window`` holds the level-up's supply at 1.2 V.
 
 Departures from the architecture
 --------------------------------
