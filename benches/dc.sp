@@ -19,7 +19,8 @@ Iload vout 0 pwl(0 0 45u 0 47u 1m 67u 1m 69u 5m 89u 5m 91u 10m 111u 10m 113u 20m
 * with the same figures. The supply ramp needs steps of 20 ns at most, or the cold and fast corners
 * stop with "timestep too small" while VIN passes 1.3 to 1.5 V. This source, tied to nothing else,
 * puts a breakpoint every 10 ns through the ramp only, so the flat parts of the load sweep run at
-* the transient's own step limit.
+* the transient's own step limit. That limit is 150 ns: at 200 ns some mismatch samples stopped with
+* "timestep too small" about 2 us into the 1 mA stretch, with every node settled.
 .options klu
 Vpace pace 0 pulse(0 1 0 10n 10n 10n 40n 150)
 Rpace pace 0 1k
@@ -35,7 +36,7 @@ save v(vout) v(vin) v(xdut.gate) v(xdut.xcore.ea) v(xdut.xcore.xea_dm)
 save @n.xdut.xpass.xmp.nsg13_hv_pmos[ids] @n.xdut.xpass.xrb.nr1[ibody]
 save @n.xdut.xassist.xma4.nsg13_hv_nmos[ids] @n.xdut.xassist.xma6.nsg13_hv_nmos[ids]
 save @n.xleak.xmp.nsg13_hv_pmos[ids] @n.xleak.xrb.nr1[ibody]
-tran 20n 133u 0 200n
+tran 20n 133u 0 150n
 
 * OUTPUT AT EACH LOAD
 meas tran v0 avg v(vout) from=40u to=45u

@@ -8,7 +8,7 @@ Rref ref vref 10k
 Xdut vin 0 vref vout vsense nb ldo
 Cl vout 0 100p
 Iload vout 0 {iload}
-.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.gate)={vdd-0.7} v(xdut.xcore.ea)=1.1 v(xdut.nb)=0.85 v(xdut.pb)={vdd-0.95}
+.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.gate)={vdd-0.7} v(xdut.xcore.ea)=1.1 v(nb)=0.85 v(xdut.pb)={vdd-0.95}
 Vx vsense vout dc 0 ac 0
 Ix 0 vout dc 0 ac 0
 .control

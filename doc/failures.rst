@@ -822,3 +822,31 @@ reads the same final current and 10 to 90 % times within 0.2 % and a peak slope 
 (single runs, 21:53 to 21:56 UTC). The macro reads 137.71 uA at typ with the core extracted
 (21:58 UTC). The drawn core grows from 259,450 to 273,820 um2 with the longer bias
 resistors.
+
+The loop bench's bias node set was ignored
+------------------------------------------
+
+The loop bench set nb through the regulator's instance (xdut.nb), but nb is a port of ldo, so the
+net is the bench's own nb and ngspice ignored that node set with a warning. Where Newton fails
+the bench falls back to a transient from the node sets, which then started nb from nothing. With
+the amplifier's cascode biases at Iu/2, the planted fault cea_small (the ea capacitor at 15 um)
+left the loop at slow_cold and 1 mA with no operating point ('Transient op failed, timestep too
+small'), so the phase_margin row gave no value there and the fault check failed although typ,
+slow_hot and fast_cold read 36.4, 41.8 and 37.4 degrees (CI run on a clean clone of 4d1aa81,
+22:28 to 23:10 UTC). With the node set on nb the faulted slow_cold run reads -36.3 degrees at no
+load, and the good circuit reads 47.60 degrees at slow_cold as before (copies of both run
+folders, 23:15 to 23:25 UTC).
+
+The dc bench stopped in the 1 mA stretch
+----------------------------------------
+
+With the amplifier's cascode biases at Iu/2, the dc bench stopped with 'timestep too small'
+(trouble with node vin) 49.1 to 51.9 us into its run, 2 to 5 us into the flat 1 mA stretch, in
+sample 29 of the 30 extracted samples at fast_cold (CI run on 4d1aa81) and in 6 of 30 schematic
+samples at fast_cold and 1 at slow_cold, against 1 of 30 schematic samples at fast_cold before the
+change (23:00 to 23:30 UTC). Every node was settled and the step had grown to the bench's 200 ns
+limit. Splitting the changed resistors or taking the changed devices back to their old lengths in
+a copy of one such deck moved the stop by nothing, and a 150 ns limit ran each of those eight
+samples through, with values 0.02 to 0.03 % under those of the circuit before the change on the
+same draws. The bench now limits the step to 150 ns, about 6 % more time a run and the same values
+where both ran through.
