@@ -296,7 +296,7 @@ Review of the whole macro
      - Settled and idle, the macro drew 151.4 uA at typ.
      - fixed
      - Test load's reference core off outside test mode; amplifier's cascode biases at Iu/2.
-     - ``iq`` on the whole macro: 137.7 uA.
+     - ``iq`` on the whole macro: 137.7 uA (W17).
    * - MR2
      - At ss, 3.6 V, -40 C the clock level-up stops switching above 1.14 V, so dips under the window
        go uncounted.

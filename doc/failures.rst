@@ -642,6 +642,10 @@ change's own effect: every sample moved by -0.02 to -0.04 %, samples 13 and 27 r
 51.9 us, 5 us into a flat 1 mA stretch with the output, gate and ea settled (22:11 UTC, copies of
 the project with the dc deck's probe renamed to the schematic's net). Every current that the
 quiescent row could give up lies in the core, so no such change can keep the extracted draws.
+In W17 the new draws also put one fast_cold sample at -7.0 % (-4.18 % at 3 sigma, met before).
+On the schematic core at fast_cold the change moved the samples by 0 to -0.03 % and left the
+failing sample 27 at -2.10 % (single runs of 23:20 to 23:25 UTC, with the dc bench's step limit of
+the next note where a run had stopped).
 
 Two capacitors were larger than one MIM may be
 ----------------------------------------------
@@ -835,7 +839,7 @@ small'), so the phase_margin row gave no value there and the fault check failed 
 slow_hot and fast_cold read 36.4, 41.8 and 37.4 degrees (CI run on a clean clone of 4d1aa81,
 22:28 to 23:10 UTC). With the node set on nb the faulted slow_cold run reads -36.3 degrees at no
 load, and the good circuit reads 47.60 degrees at slow_cold as before (copies of both run
-folders, 23:15 to 23:25 UTC).
+folders, 23:12 to 23:20 UTC).
 
 The dc bench stopped in the 1 mA stretch
 ----------------------------------------
@@ -844,7 +848,7 @@ With the amplifier's cascode biases at Iu/2, the dc bench stopped with 'timestep
 (trouble with node vin) 49.1 to 51.9 us into its run, 2 to 5 us into the flat 1 mA stretch, in
 sample 29 of the 30 extracted samples at fast_cold (CI run on 4d1aa81) and in 6 of 30 schematic
 samples at fast_cold and 1 at slow_cold, against 1 of 30 schematic samples at fast_cold before the
-change (23:00 to 23:30 UTC). Every node was settled and the step had grown to the bench's 200 ns
+change (single runs of 22:09 to 23:25 UTC). Every node was settled and the step had grown to the bench's 200 ns
 limit. Splitting the changed resistors or taking the changed devices back to their old lengths in
 a copy of one such deck moved the stop by nothing, and a 150 ns limit ran each of those eight
 samples through, with values 0.02 to 0.03 % under those of the circuit before the change on the

@@ -43,60 +43,55 @@ with a pass bit.
 
 ## Results
 
-W15, the last CI run (a fresh clone of cfefb2c, CI=true, an empty HOME, 10:13 to 10:42 UTC, 29.3 minutes), gave the same verdicts and the same value for every row and corner as W14, from which this table comes. From the whole run W14: `.ci/run` on a clean clone of commit c8a2148 with an
-empty HOME on 25 December 2026 (09:37 to 10:11 UTC, 8 cores, 34.1 minutes and 200 CPU minutes, over
-the 30 minutes planned, which stands in the open items). `signoff run signoff/ldo.toml` gave
-SIGNOFF OPEN and `signoff run signoff/ldo_core.toml`, run beside it, SIGNOFF PASS. W13, the run
-before it (commit 0ca3de8, the same circuit and benches, 09:05 to 09:34 UTC, 29.0 minutes and 168
-CPU minutes), gave the same figures for every row and failed only because dc_output_mismatch at
-slow_cold was not yet on the list of open items. The commits after c8a2148 change only the
-documents and the open items. The core (ldo_bias, ldo_ea, ldo_gain and
-ldo_discharge) is simulated as extracted from its layout, the pass device, the assist and the
-self-test blocks as schematics, with no mismatch unless the row says so, at five corners (typ tt
-3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and fast_hot ff 3.6 V at
--40 and 125 C).
+The table comes from W17, the last whole run: `.ci/run` on a clean clone of commit 8071929 with
+CI=true and an empty HOME on 25 and 26 December 2026 (23:25 to 00:00 UTC, 8 cores, 35.2 minutes and
+200 CPU minutes, over the 30 minutes planned, which stands in the open items). `signoff run
+signoff/ldo.toml` gave SIGNOFF OPEN and `signoff run signoff/ldo_core.toml`, run beside it, SIGNOFF
+PASS. The commits after 8071929 change only the documents and the open items. The core (ldo_bias,
+ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass device, the
+assist and the self-test blocks as schematics, with no mismatch unless the row says so, at five
+corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
+fast_hot ff 3.6 V at -40 and 125 C).
 
-| row | limit | W14 and W15: worst, where | status |
+| row | limit | W17: worst, where | status |
 |---|---|---|---|
-| step_undershoot | 80 mV | 98.2 mV at slow_hot, 82.5 mV at fast_hot (69.9 mV at typ) | met at typ, slow_cold and fast_cold; open |
-| step_overshoot | 80 mV | 75.7 mV at slow_hot (46.4 mV at typ) | met |
+| step_undershoot | 80 mV | 98.7 mV at slow_hot, 83.0 mV at fast_hot (70.3 mV at typ) | met at typ, slow_cold and fast_cold; open |
+| step_overshoot | 80 mV | 73.4 mV at slow_hot (46.3 mV at typ) | met |
 | step_recovery (stretch) | 10 us | 1.39 us at slow_cold | met |
-| phase_margin, 0 to 20 mA | 45 deg | 46.3 deg at fast_cold, 1 mA (49.2 at typ) | met |
-| startup_output | +-2 % | -0.15 % at slow_hot | met |
+| phase_margin, 0 to 20 mA | 45 deg | 46.1 deg at fast_cold, 1 mA (49.2 at typ) | met |
+| startup_output | +-2 % | -0.19 % at slow_hot, on VIN ramps from 0 V in 10 us and 1 ms with no load, where the output peaks at 1.41 to 1.59 V (1.59 V at slow_hot) and 1.20 to 1.22 V; a faster ramp or a loaded output peaks higher | met |
 | startup_bias | 1 uA | 3.77 uA at slow_cold | met |
-| dropout, slow_hot | 300 mV | 292.6 mV | met |
-| quiescent_current, typ | 140 uA | 136.9 uA | met |
-| dc_output, 1.65 and 3.6 V | +-2 % | -0.17 % at slow_hot | met |
-| dc_output_mismatch, 3 sigma of 30 | +-2 % | -4.16 % at slow_cold (-0.70 % worst at the other corners) | open |
+| dropout, slow_hot | 300 mV | 293.7 mV | met |
+| quiescent_current, typ | 140 uA | 137.7 uA, the whole macro idle after reset, every node settled | met |
+| dc_output, 1.65 and 3.6 V | +-2 % | -0.22 % at slow_hot | met |
+| dc_output_mismatch, 3 sigma of 30 | +-2 % | -25.44 % at slow_cold, -4.18 % at fast_cold (-0.76 % worst at the other corners) | open |
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
-| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot | met |
-| selftest_typ | pass 1 | pass 1, count 0, 33.6 mV under the test load | met |
-| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 4 at slow_cold; no count at fast_cold (simulator stop at 66.5 us) | open |
+| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
+| selftest_typ | pass 1 | pass 1, count 0, 32.5 mV under the test load | met |
+| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 4 at slow_cold; no count at fast_cold (a time reversal of the Icarus shim at 82.15 us voids the run) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
 | discharge_mb_saturated (project row) | 0 V | -45 mV at slow_cold | open |
-| local_loop_margin, no load and 20 mA (project rows) | 45 deg | 81.1 and 80.2 deg at fast_hot | met |
-| vin_step_peak (project row) | 1.32 V | 2.09 V at typ, 2.00 V at fast_hot | open |
-| vin_step_settled (project row) | +-2 % | -0.17 % at slow_hot | met |
+| local_loop_margin, no load and 20 mA (project rows) | 45 deg | 79.9 and 72.1 deg at fast_hot | met |
+| vin_step_peak (project row) | 1.32 V | 2.07 V at typ, 1.96 V at fast_hot | open |
+| vin_step_settled (project row) | +-2 % | -0.22 % at slow_hot | met |
 | bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at fast_cold | met |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0 | met |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
-| DRC, LVS, extraction of ldo_core | clean | clean, 259,450 um2 | met |
-| planted faults | caught | Cc1 to ground: 166.1 mV over at slow_hot; CEA at 15 um: -36.4 deg at slow_cold; Cc1's via left out: LVS | met |
+| DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
+| planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
 
-The drawn core first cost the margin and the release what the schematic core had in hand. The
-extracted netlist showed where: couplings between neighbouring tracks and trunks, and the full-height
-trunks of the gain path's fast-pair mirror nodes. Shields between moving nets, trunks cut to their
-reach and those three trunks placed nearest the rows bring the margin back to 46.3 degrees at its
-worst (41.4 before), and a stronger first stage of the assist meets the release at slow_hot (75.7
-mV, 82.2 before). The hot corners' undershoot is the pass device's weak inversion at no load; the
-hot bleed that met it reversed the loop bench's return ratio at DC and was taken out. The planted
-faults that return Cc1 to ground and shrink the ea capacitor are now caught, as is the missing via.
-The shielded layout draws new mismatch samples, and one set misses dc_output_mismatch at slow_cold.
-The causes and the attempts are in `doc/failures.rst`, the crossings in `doc/crossings.rst`, the
-first sort-yield run in `doc/sort_yield.rst`, the device stress in `doc/stress.rst`, and the
+The quiescent current is that of the whole macro, read once the regulator's schedule has settled,
+hundreds of microseconds after power-up. The test load's reference core runs only while test_en is
+high, and the amplifier's cascode biases run at Iu/2. The extracted core draws its mismatch samples
+in the order of its devices, so each change of the layout draws new ones: the present layout misses
+dc_output_mismatch at slow_cold and fast_cold, where the layout before the change of the cascode
+biases missed it at slow_cold alone, and on the schematic core, whose draws stay, the change moves
+each sample by 0.04 % at most. The hot corners' undershoot is the pass device's weak inversion at no
+load. The causes and the attempts are in `doc/failures.rst`, the crossings in `doc/crossings.rst`,
+the first sort-yield run in `doc/sort_yield.rst`, the device stress in `doc/stress.rst`, and the
 design-review findings in `doc/design_review.rst`. The crossings, the sort-yield and the stress runs
 were made on the unshielded core of W12 and have not been run again.
 
@@ -127,18 +122,19 @@ The picture comes from `make layout-picture`. The drawing is a sparse first cut:
 has its own track in the row's channel, 2 um apart, with trunks 3 um apart and shields between
 moving nets. At a 0.7 um pitch and unshielded the loop lost 9 degrees at typ; at 2 um, still
 unshielded, it read 41.4 degrees at fast_cold, where the shields, trunks cut to their reach and the
-fast pair's mirror nodes placed nearest their trunks give 46.3 (`doc/failures.rst`, The drawn
-core's wiring cost margin). The shields take the area from 150,240 to about 260,000 um2.
+fast pair's mirror nodes placed nearest their trunks give 46.3 in W14, and 46.1 in W17 (`doc/failures.rst`, The drawn
+core's wiring cost margin). The shields take the area from 150,240 to about 260,000 um2, and the
+amplifier's longer bias resistors to 273,820 um2.
 
 `signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
 extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
 plants one fault, the Via4 from Cc1's bottom plate to gb left out of the script, which LVS must
-catch. In W14 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
+catch. In W17 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
 compared) gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
-| drc, lvs, pex | pass; 259,450 um2 |
+| drc, lvs, pex | pass; 273,820 um2 |
 | core_startup_bias, at least 1 uA | met: 3.77 uA at slow_cold to 8.06 uA at fast_hot |
 | faults | the missing via is caught by LVS |
 
@@ -173,9 +169,10 @@ On a fresh machine, as root:
 that the tools and the kit are there. `.ci/run` runs the second command and prints
 `signoff/pending`. The main job took 9 to 11 minutes of one core at typ on the schematic core
 (single runs of 25 December 2026), against the 5 minutes planned, and 13.8 minutes at typ with the
-core extracted, beside two other runs (single run of 08:38 UTC); it stands in the open items. The whole run took 29.0
-minutes and 168 CPU minutes in W13 and 34.1 minutes and 200 CPU minutes in W14 on 8 cores, the
-same work, with the core's configuration beside the regulator's. While designing,
+core extracted, beside two other runs (single run of 08:38 UTC), and 17.8 minutes at typ with the
+present circuit beside other runs (single run of 22:05 UTC); it stands in the open items. The whole
+run took 35.2 minutes and 200 CPU minutes in W17 on 8 cores, with the core's configuration beside
+the regulator's. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
