@@ -12,25 +12,47 @@ Whole self-test at one corner, sequencer in the loop
 * chgtol 1 pC instead of 10 fC. The truncation error of a node's charge is held to reltol times
 * the larger of that charge and chgtol, so only nodes under 1 pC (the logic, latches and level
 * shifters) get the looser floor; the 100 pF output and the regulator's larger capacitors keep reltol.
-* At typ the run took 55,000 time points instead of 224,000, with the same count and deviations.
+* At typ, with the clock at 40 us, the run took 55,000 time points instead of 224,000, with the
+* same count and deviations.
 .options klu chgtol=1e-12
 
 .param vref=1.2 period=100n
 * START-UP
-* After the 2 us VIN ramp the output settles with a time constant of 2.5 to 6 us over the corners;
-* at 40 us it is within 0.5 mV of its final value at slow_cold, the slowest. The clock starts at
-* 40 us, reset is released and start pulsed after it, so the output just before test_en is the
-* settled idle output. The maximum step stays 10 ns: with 50 ns (and KLU) the slow_cold run
-* stopped with 'timestep too small' on the third clock edge.
-.param t_clock=40u t_reset=41u t_start=41.12u
+* A part at sort has been powered for about 1.5 ms when the tester starts it, and the load schedule
+* needs most of that: rx (its 20 pF in ldo_gain) charges from the replica's tens of nA and comes
+* within 0.1 mV of its idle level 175 to 850 us after the 2 us VIN ramp over the corners (slow_cold
+* the slowest). So the clock starts at 1.5 ms; reset is released and start pulsed after it, and the
+* bench prints the drift over the 50 us before test_en. The operating point at full VIN does not
+* converge, and ngspice's transient operating point (optran) stopped with 'timestep too small' at
+* typ at steps of 50 ns and more, so the idle is a transient: the control block lifts the maximum
+* step from 20 us, when the output has come up at every corner, to 5 us before the clock, and keeps
+* 10 ns elsewhere: with 50 ns (and KLU) slow_cold stopped with 'timestep too small' in the VIN ramp
+* and on the third clock edge.
+.param t_clock=1.5m t_reset=1.501m t_start=1.50112m
 .include tester.inc
 
-* done rises 41.1 us after test_en; the run ends 0.25 us later.
-.tran 10n 82.5u
+* done rises 41.1 us after test_en; the run ends 0.25 us later. The maximum step is the print
+* step, 10 ns, wherever the control block does not lift it.
+.tran 10n 1.5425m
 
 .control
 save vout clk sdo done xdut.load_en xdut.test_en
+* rx, pr, cx and kx of the extracted core
+save xdut.xldo.xcore.xgain_rx xdut.xldo.xcore.pr xdut.xldo.xcore.xdis_cx xdut.xldo.xcore.xdis_kx
+
+* IDLE
+* nostepsizelimit lifts the maximum step to a fiftieth of the run (31 us) from 20 us to 1.495 ms
+* (t_clock - 5 us). A resumed transient takes its maximum step again: 10 ns once the variable is
+* unset. Each stop is deleted before the resume that passes it.
+stop when time > 20u
 run
+set nostepsizelimit
+delete all
+stop when time > 1.495m
+resume
+unset nostepsizelimit
+delete all
+resume
 wrdata selftest.txt v(clk) v(sdo) v(done)
 
 * TEST-MODE TIMING
@@ -43,6 +65,7 @@ let settling_to = t_test - 5u
 let before_on = t_on - 1u
 let before_off = t_off - 1u
 let window_end = t_off + 16u
+let drift_at = t_test - 50u
 
 * DEVIATION AND DC ERROR
 * testmode_shift compares the output over 1 us before test_en (clock running, divider off) with
@@ -64,4 +87,33 @@ echo "overshoot_mv = $&overshoot_mv"
 echo "dc_error_mv = $&dc_error_mv"
 echo "testmode_shift_mv = $&testmode_shift_mv"
 echo "idle_drift_mv = $&idle_drift_mv"
+
+* SETTLING
+* Change of the output and of the schedule nodes over the 50 us before test_en: the 1 us average
+* before test_en against the value 50 us earlier, where the idle's steps are tens of us long. Then
+* the largest time step from 1 us before test_en to the end (10 ns unless the lifted one stayed).
+meas tran vout_settle_early find v(vout) at=$&drift_at
+meas tran rx_early find v(xdut.xldo.xcore.xgain_rx) at=$&drift_at
+meas tran rx_idle avg v(xdut.xldo.xcore.xgain_rx) from=$&before_test to=$&t_test
+meas tran pr_early find v(xdut.xldo.xcore.pr) at=$&drift_at
+meas tran pr_idle avg v(xdut.xldo.xcore.pr) from=$&before_test to=$&t_test
+meas tran cx_early find v(xdut.xldo.xcore.xdis_cx) at=$&drift_at
+meas tran cx_idle avg v(xdut.xldo.xcore.xdis_cx) from=$&before_test to=$&t_test
+meas tran kx_early find v(xdut.xldo.xcore.xdis_kx) at=$&drift_at
+meas tran kx_idle avg v(xdut.xldo.xcore.xdis_kx) from=$&before_test to=$&t_test
+let settle_vout_drift_mv = 1000*(vout_idle - vout_settle_early)
+let settle_rx_drift_mv = 1000*(rx_idle - rx_early)
+let settle_pr_drift_mv = 1000*(pr_idle - pr_early)
+let settle_cx_drift_mv = 1000*(cx_idle - cx_early)
+let settle_kx_drift_mv = 1000*(kx_idle - kx_early)
+let points = length(time)
+let steps = time[1,points-1] - time[0,points-2]
+let clocked = time[1,points-1] gt before_test
+let clocked_max_step_ns = 1e9*vecmax(steps*clocked)
+echo "settle_vout_drift_mv = $&settle_vout_drift_mv"
+echo "settle_rx_drift_mv = $&settle_rx_drift_mv"
+echo "settle_pr_drift_mv = $&settle_pr_drift_mv"
+echo "settle_cx_drift_mv = $&settle_cx_drift_mv"
+echo "settle_kx_drift_mv = $&settle_kx_drift_mv"
+echo "clocked_max_step_ns = $&clocked_max_step_ns"
 .endc

@@ -303,6 +303,11 @@ Review of the whole macro
      - open
      - None yet.
      - No bench runs it; ``window`` holds the level-up's supply at 1.2 V.
+   * - MR3
+     - The test load's edge was gentler than the specified step: 0.46 of its undershoot.
+     - partly fixed
+     - Output device at ten times its diode; 1.7 uA divider.
+     - ``bist_load``: undershoot ratio 0.68 to 1.05, overshoot 0.57 to 0.81.
 
 Departures from the architecture
 --------------------------------
@@ -348,8 +353,19 @@ Departures from the architecture
        (``assist`` bench, 24 December 2026, 15:46 UTC).
    * - bist_divider
      - about 2 kOhm Thevenin resistance, about 112 uA
-     - 120 kOhm of identical units, about 10 uA, with MIM capacitors across its sections in the
-       same 1:3 ratio (second review, R2).
+     - 0.68 MOhm of twelve identical rhigh units, about 1.7 uA at typ, so the self-test's preload
+       stays small against the 10 uA bleed (1.0 to 3.7 uA with the test load's standing current,
+       ``bist_load`` bench, 26 December 2026, 05:05 to 05:12 UTC); three MIM units
+       across the top and a smaller one across the bottom that, with the latches' 0.4 pF of input,
+       balance the sections, so about 1.3 pF reaches vout with the switch closed. Each unit sits
+       in an nwell tied to vout or to the switch node.
+   * - bist_load
+     - HV NMOS sink, a copy of vref/rppd from VIN, its gate following a MIM ramp charged by a copy
+       of the same current
+     - The output device is ten times a 50-finger diode fed with up to 2.25 mA, so its gate has the
+       current to follow the edge's first nanoseconds, and it stands at about 3 nA a finger (under
+       2 uA) before the edge. The ramp is still charged from a copy of vref/rppd, so its slope
+       spreads with rppd squared and the MIM (the clocked ramp of AR4 is not built).
    * - bist_ladder
      - taps behind about 2.5 MOhm, 40 us to settle
      - taps behind about 4.5 MOhm at typ: 80 units of about 280 kOhm keep the current under 0.1 uA

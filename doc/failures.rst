@@ -854,3 +854,83 @@ a copy of one such deck moved the stop by nothing, and a 150 ns limit ran each o
 samples through, with values 0.02 to 0.03 % under those of the circuit before the change on the
 same draws. The bench now limits the step to 150 ns, about 6 % more time a run and the same values
 where both ran through.
+
+The test load did not apply the specification's step
+-----------------------------------------------------
+
+The bist_load bench runs the regulator twice, under the test load as the self-test applies it
+(divider on, the load's enable 8 us after test mode) and under the specification's 0 to 20 mA,
+1 us step with test mode off, and prints the ratio of the two undershoots and of the two
+overshoots (rows test_step_match_undershoot and _overshoot, 0.85 to 1.15). On the first test load
+it read 0.458 and 0.477 at typ: 32.3 mV under the test load against 70.6 mV under the step (single
+run, 26 December 2026, 02:03 UTC). Three causes:
+
+- The output device was 503 times a one-finger diode fed with up to 45 uA. Its gate, about 3 pF,
+  then charged from a reference current that grows at 40 nA/ns, so 45 ns after the load passed
+  0.1 mA it carried 0.20 mA against the step's 1.0 mA, and the regulator's deepest point, 33 to
+  45 ns into the edge, saw a far gentler edge. Its floor held the diode at 125 nA a finger, so the
+  output stood at about 0.18 mA before the edge, and the pass device carried 280 uA there against
+  the bleed's 11.6 uA.
+- The divider drew 10 uA from the output, as much as the bleed, and its MIM capacitors put about
+  12 pF on the output with the switch closed.
+- The ramp's slope went as 1/(rppd^2 MIM) and spread 0.82 to 1.54 times over the corners.
+
+Attempts, with the bench's ratios (undershoot, overshoot):
+
+1. Output device at 10.1 times a 50-finger diode, the steering chain scaled to match (2.25 mA
+   copy, Dw, M2 and its resistor 50 times larger), the floor at about 3 nA a finger; the divider at
+   0.85 uA with about 1.3 pF on the output. The test load's current 45 ns after 0.1 mA became
+   1.00 mA at typ. Ratios 0.866 and 0.669 at typ (single run, 03:00 UTC, with the regulators at
+   their DC operating point), 0.69 and 0.57 at slow_hot, 0.95 and 0.61 at slow_cold, 1.05 and
+   0.81 at fast_cold, 0.89 and 0.72 at fast_hot (single runs, 02:31 UTC). Two faults met on the
+   way: with the copies at 5 uA a 2u/2u finger the 2.25 mA copy left saturation at slow_hot, where
+   the final current fell to 18.2 mA (the copies now run at 2.5 uA a 2u/1u finger), and the copy's
+   drain, standing at VIN while its switch was open, dumped its charge into the output device's
+   gate when the switch closed, a 0.12 to 0.18 mA blip at the enable (the gate's reset device is now
+   200 um wide). The slope still spread 13.6 to 27.2 mA/us, which sets the slow_hot ratios, and the
+   onset and the end of the edge stay rounded over 10 to 20 ns where the output device runs in weak
+   inversion: the specification's step ends its fall with the full slope, which gives its
+   overshoot peak, while the test load's current tapers from 17 to 10 mA/us over its last 1 mA.
+2. A diode of 100 fingers (5 times) with the chain doubled again gave no sharper onset at typ in an
+   isolated run of the cell (ideal current source's onset against the output's, 02:55 UTC) and left
+   the fall undone at slow_hot, so it was not kept.
+3. The ramp's charge and discharge currents from a capacitor switched on the tester's clock: a
+   0.42 pF capacitor switched at 10 MHz against vfilt, an integrating amplifier and a two-section
+   filter on the copies' gate line (f Cs vfilt, 5 uA). On its own bench it settled within 2.1 to
+   2.8 us of test rising and held the copies within -0.25 to +1.2 % of f Cs vfilt at the five
+   corners, with a 2.1 to 2.9 % sigma from mismatch (runs outside the project, 26 December 2026).
+   With it in the test load the self-test bench at typ stopped with 'timestep too small' at
+   1.52658 ms, 1.3 us into the test load's release, and the bist_load bench, clocked at 10 MHz,
+   ran past 20 minutes a corner (single runs, 04:38 to 04:57 UTC), against 6 to 8 minutes without
+   the clock. It was taken out again; the test load keeps the RC slope, and test_load_slope stays
+   open.
+
+The divider first drew 0.85 uA. With the latches' 0.4 pF of input on div, capacitors sized for a
+flat ratio leave div high after the switch closes, and behind 0.25 MOhm it was still 3.8 mV high
+at slow_cold after the 80 settle cycles (a copy of the window bench with the divider switched on
+at its start, 05:00 UTC); at 1.7 uA it is 0.3 mV. The committed circuit (attempt 1 with that
+divider) reads an undershoot ratio of 0.855 at typ, 0.678 at slow_hot, 0.946 at slow_cold, 1.047
+at fast_cold and 0.877 at fast_hot, and an overshoot ratio of 0.669, 0.568, 0.610, 0.808 and
+0.723, with 1.0 to 3.7 uA of preload before the edge (single bist_load runs, 26 December 2026,
+05:05 to 05:12 UTC). The divider moves the window bench's edges at typ from -0.5 to -1.5 and
+-2.5 mV (05:05 UTC): div carries about 6 pF against a tap's 16 pF, so the two latches' kickback
+moves it further than a tap.
+
+Benches started from a regulator that had not settled
+------------------------------------------------------
+
+The regulator's slowest schedule node, rx in the gain stage with its 20 pF, charges from the
+replica's tens of nA and comes within 0.1 mV of its level 175 to 850 us after power-up. The
+selftest bench started the test 47 us after its VIN ramp, and the bist_load bench's first version
+started from ngspice's transient operating point (its Newton iterations fail on the test load's
+off-state nodes), which leaves rx short of its level: under the specification's step the
+regulator fell 87.5 mV at slow_cold in that bench against 73.9 mV from the DC operating point in
+the step bench (single runs, 26 December 2026, 02:31 and 02:33 UTC). With the self-test bench's
+start the old test load read 128.3 mV under it at slow_cold and counted 4; from a settled start it
+reads 47.9 mV and counts 0 (single runs of a copy of the bench on the old test load, 26 December
+2026). A DC operating point with every node's 1e10 Ohm shunt to ground converged for the whole
+self-test at full VIN until the switched-capacitor block of attempt 3 above was added, and for the bist_load bench at four corners of
+five. Both benches now run an idle stretch first (1.5 ms in the self-test bench, the tester's wait;
+1 ms in the bist_load bench) with ngspice's step limit lifted (``set nostepsizelimit``), and take
+their fine steps again from a resume before the first event. They print the drift of rx (and in
+the self-test bench of the output, pr, cx and kx) before test mode.

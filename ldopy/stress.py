@@ -26,10 +26,11 @@ SAVE_CHUNK = 20                     # nets a save line
 
 # DECK REWRITE
 # Netlist cards that print or measure are dropped, and the control block keeps only what sets up
-# and runs a transient. Control flow can't be replayed without the lines it depends on.
+# and runs a transient, stops and resumes included. Control flow can't be replayed without the
+# lines it depends on.
 DROPPED_CARDS = {".save", ".meas", ".measure", ".print", ".plot", ".probe", ".four", ".end"}
 KEPT_COMMANDS = {"tran", "run", "reset", "alterparam", "alter", "altermod", "option", "options", "set",
-                 "unset"}
+                 "unset", "stop", "delete", "resume"}
 FLOW_COMMANDS = {"if", "else", "end", "while", "repeat", "dowhile", "foreach", "label", "goto", "break",
                  "continue"}
 
@@ -82,6 +83,13 @@ def rewrite(text, nets):
                 raise StressError("'run' with no .tran card in the deck")
             ends.append(number(source.split()[2]))
             control_lines += ["destroy all", command, f"write stress_{len(ends)}.raw"]
+        elif word == "resume":
+            # The resumed transient is the last one run: its file is written after the resume.
+            if not ends:
+                raise StressError("'resume' with no transient before it")
+            write = f"write stress_{len(ends)}.raw"
+            control_lines.remove(write)
+            control_lines += [command, write]
         else:
             control_lines.append(command)
             if word == "reset":

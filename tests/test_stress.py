@@ -61,6 +61,19 @@ def test_rewrite_keeps_each_transient_and_saves_after_a_reset():
     assert ".meas" not in text
 
 
+def test_rewrite_writes_a_stopped_transient_after_its_last_resume():
+    deck = "\n".join(["title", ".tran 10n 1m", ".control", "save v(a)", "stop when time > 20u", "run",
+                      "set nostepsizelimit", "delete all", "stop when time > 0.9m", "resume",
+                      "unset nostepsizelimit", "delete all", "resume", "meas tran y avg v(a)", ".endc"])
+    text, ends = stress.rewrite(deck, ["a"])
+    assert ends == [pytest.approx(1e-3)]
+    control = text.split(".control")[1].splitlines()
+    assert control[1:] == ["set filetype=binary", "save a", "stop when time > 20u", "destroy all", "run",
+                           "set nostepsizelimit", "delete all", "stop when time > 0.9m", "resume",
+                           "unset nostepsizelimit", "delete all", "resume", "write stress_1.raw", ".endc",
+                           ".end"]
+
+
 def test_rewrite_refuses_control_flow():
     deck = "\n".join(["title", ".tran 1n 1u", ".control", "if 1", "run", "end", ".endc"])
     with pytest.raises(stress.StressError):

@@ -36,9 +36,9 @@ with a pass bit.
                       +------ VSENSE -----+---------------------------------------- sense at the load
    self-test (VIN domain)                           sequencer (1.2 V domain)
    bist_ladder: vref -> 0.855 V, 0.945 V             bist_sequencer.sv (d_cosim)
-   bist_divider: 0.75 x VOUT, 10 uA, MIM-balanced    clk, rst_n, start
+   bist_divider: 0.75 x VOUT, 1.7 uA, MIM-balanced   clk, rst_n, start
    bist_latch x2 (StrongARM) -- bist_leveldown -->   -> test_en, load_en, sdo, done
-   bist_load: 22.5 mA ramps  <-- bist_levelup ----
+   bist_load: 22.5 mA ramps, 10:1 from its diode  <-- bist_levelup ----
 ```
 
 ## Results
@@ -67,8 +67,8 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | dc_output_mismatch, 3 sigma of 30 | +-2 % | -25.44 % at slow_cold, -4.18 % at fast_cold (-0.76 % worst at the other corners) | open |
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
-| selftest_typ | pass 1 | pass 1, count 0, 32.5 mV under the test load | met |
-| selftest | pass 1 | pass 1 at typ, slow_hot and fast_hot; count 4 at slow_cold; no count at fast_cold (a time reversal of the Icarus shim at 82.15 us voids the run) | open |
+| selftest_typ | pass 1 | pass 1, count 0, 58.9 mV under the redesigned test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples (single run, 26 December 2026, 05:08 to 05:28 UTC) | met |
+| selftest | pass 1 | on the redesigned test load: pass 1 at typ and slow_cold (68.6 mV under, minimum 1.1292 V between samples; single runs, 05:05 to 05:25 UTC); the other corners not run there. W17, on the old test load: count 4 at slow_cold, no count at fast_cold (a time reversal of the Icarus shim voids the run) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
@@ -76,14 +76,19 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | local_loop_margin, no load and 20 mA (project rows) | 45 deg | 79.9 and 72.1 deg at fast_hot | met |
 | vin_step_peak (project row) | 1.32 V | 2.07 V at typ, 1.96 V at fast_hot | open |
 | vin_step_settled (project row) | +-2 % | -0.22 % at slow_hot | met |
-| bist_load_current (project row) | 20 to 25.5 mA | 25.4 mA at fast_cold | met |
+| bist_load_current (project row) | 20 to 25.5 mA | 20.01 mA at slow_hot, 25.44 mA at fast_cold (single runs, 26 December 2026, 05:05 to 05:12 UTC, on the redesigned test load) | met |
+| test_step_match_undershoot (project row): under the test load over under the specification's step | 0.85 to 1.15 | 0.678 at slow_hot; 0.855 at typ, 0.876 to 1.047 at the other corners (same runs) | open |
+| test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold (same runs) | open |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0 | met |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
 | DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
 | planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
 
-The quiescent current is that of the whole macro, read once the regulator's schedule has settled,
+The test load was redesigned on 26 December 2026 so that its edge follows the specification's step
+from its first nanoseconds (`doc/failures.rst`, The test load did not apply the specification's
+step), and the rows it touches quote single runs on it; the self-test and bist_load benches now
+start from a settled regulator. The quiescent current is that of the whole macro, read once the regulator's schedule has settled,
 hundreds of microseconds after power-up. The test load's reference core runs only while test_en is
 high, and the amplifier's cascode biases run at Iu/2. The extracted core draws its mismatch samples
 in the order of its devices, so each change of the layout draws new ones: the present layout misses
