@@ -903,7 +903,9 @@ Attempts, with the bench's ratios (undershoot, overshoot):
    1.52658 ms, 1.3 us into the test load's release, and the bist_load bench, clocked at 10 MHz,
    ran past 20 minutes a corner (single runs, 04:38 to 04:57 UTC), against 6 to 8 minutes without
    the clock. It was taken out again; the test load keeps the RC slope, and test_load_slope stays
-   open.
+   open. The stop was not the clocked block's alone: without it the self-test bench at fast_cold
+   stopped the same way at 1.52634 ms, 1.3 us into the release, in W19 (.ci/run on a clean clone
+   of 39b496e), so the redesigned test load's turn-off is the likelier cause, not yet found.
 
 The divider first drew 0.85 uA. With the latches' 0.4 pF of input on div, capacitors sized for a
 flat ratio leave div high after the switch closes, and behind 0.25 MOhm it was still 3.8 mV high

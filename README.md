@@ -68,7 +68,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
 | selftest_typ | pass 1 | pass 1, count 0, 58.9 mV under the redesigned test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples (single run, 26 December 2026, 05:08 to 05:28 UTC) | met |
-| selftest | pass 1 | on the redesigned test load: pass 1 at typ and slow_cold (68.6 mV under, minimum 1.1292 V between samples; single runs, 05:05 to 05:25 UTC); the other corners not run there. W17, on the old test load: count 4 at slow_cold, no count at fast_cold (a time reversal of the Icarus shim voids the run) | open |
+| selftest | pass 1 | on the redesigned test load: pass 1 at typ and slow_cold (68.6 mV under, minimum 1.1292 V between samples; single runs, 05:05 to 05:25 UTC); in W19 (.ci/run on 39b496e) fast_cold stopped with 'timestep too small' 1.3 us into the test load's release. W17, on the old test load: count 4 at slow_cold, no count at fast_cold (a time reversal of the Icarus shim voids the run) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
@@ -80,7 +80,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | test_step_match_undershoot (project row): under the test load over under the specification's step | 0.85 to 1.15 | 0.678 at slow_hot; 0.855 at typ, 0.876 to 1.047 at the other corners (same runs) | open |
 | test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold (same runs) | open |
 | sequencer_cosim (project row) | 1 | 1 | met |
-| selftest_catches_dip (project row) | pass 0 | pass 0 | met |
+| selftest_catches_dip (project row) | pass 0 | pass 1 in W19 (.ci/run on 39b496e, the redesigned divider); pass 0 in W17 | open |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
 | DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
 | planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
