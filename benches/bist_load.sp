@@ -78,6 +78,7 @@ save xreg_t.xcore.xgain_rx xreg_s.xcore.xgain_rx
 * IDLE
 * nostepsizelimit lifts the maximum step to a fiftieth of the run from 1 us to t0 - 2 us; a resumed
 * transient takes its maximum step again, 2 ns once the variable is unset.
+* t0 as in the deck's .param, which the control block cannot read.
 let t0 = 1m
 let idle_end = t0 - 2u
 stop when time > 1u

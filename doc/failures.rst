@@ -936,3 +936,14 @@ five. Both benches now run an idle stretch first (1.5 ms in the self-test bench,
 1 ms in the bist_load bench) with ngspice's step limit lifted (``set nostepsizelimit``), and take
 their fine steps again from a resume before the first event. They print the drift of rx (and in
 the self-test bench of the output, pr, cx and kx) before test mode.
+
+The dip bench stopped catching its dip
+--------------------------------------
+
+On the divider of 1.7 uA the selftest_dip bench read pass 1 at typ in W19 (.ci/run on a clean clone
+of 39b496e): the self-test missed the planted 100 mV dip that it caught on the 10 uA divider (W17).
+That bench runs the sequencer with 4 settle cycles (0.4 us) instead of 80, while the new divider,
+with the latches in place, is still 57 mV high 110 ns after its switch closes and needs most of the
+80 cycles to come within 0.3 mV (copies of the window bench, 26 December 2026, 05:00 UTC). That div
+still stands high at the planted dip is the likely cause; no run has confirmed it and no fix is
+built. The row stands in the open items.
