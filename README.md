@@ -43,17 +43,19 @@ with a pass bit.
 
 ## Results
 
-The table comes from W17, the last whole run: `.ci/run` on a clean clone of commit 8071929 with
-CI=true and an empty HOME on 25 and 26 December 2026 (23:25 to 00:00 UTC, 8 cores, 35.2 minutes and
-200 CPU minutes, over the 30 minutes planned, which stands in the open items). `signoff run
-signoff/ldo.toml` gave SIGNOFF OPEN and `signoff run signoff/ldo_core.toml`, run beside it, SIGNOFF
-PASS. The commits after 8071929 change only the documents and the open items. The core (ldo_bias,
+The table comes from W19, the last whole run: `.ci/run` on a clean clone of commit 39b496e with
+CI=true and an empty HOME on 26 December 2026 (from 05:30 UTC, 8 cores, 44.7 minutes and 286 CPU
+minutes, over the 30 minutes planned, which stands in the open items). `signoff run
+signoff/ldo.toml` gave SIGNOFF FAIL on one row then missing from the open items,
+selftest_catches_dip, which the commits after it list; `signoff run signoff/ldo_core.toml`, run
+beside it, gave SIGNOFF PASS. The commits after 39b496e change only the documents, the open items
+and a comment in the bist_load bench. The core (ldo_bias,
 ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass device, the
 assist and the self-test blocks as schematics, with no mismatch unless the row says so, at five
 corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
 fast_hot ff 3.6 V at -40 and 125 C).
 
-| row | limit | W17: worst, where | status |
+| row | limit | W19: worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 98.7 mV at slow_hot, 83.0 mV at fast_hot (70.3 mV at typ) | met at typ, slow_cold and fast_cold; open |
 | step_overshoot | 80 mV | 73.4 mV at slow_hot (46.3 mV at typ) | met |
@@ -65,10 +67,10 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | quiescent_current, typ | 140 uA | 137.7 uA, the whole macro idle after reset, every node settled | met |
 | dc_output, 1.65 and 3.6 V | +-2 % | -0.22 % at slow_hot | met |
 | dc_output_mismatch, 3 sigma of 30 | +-2 % | -25.44 % at slow_cold, -4.18 % at fast_cold (-0.76 % worst at the other corners) | open |
-| window_high_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at slow_hot | met |
-| window_low_edge, 3 sigma of 30 | +-12 mV | -7.8 mV at slow_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
-| selftest_typ | pass 1 | pass 1, count 0, 58.9 mV under the redesigned test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples (single run, 26 December 2026, 05:08 to 05:28 UTC) | met |
-| selftest | pass 1 | on the redesigned test load: pass 1 at typ and slow_cold (68.6 mV under, minimum 1.1292 V between samples; single runs, 05:05 to 05:25 UTC); in W19 (.ci/run on 39b496e) fast_cold stopped with 'timestep too small' 1.3 us into the test load's release. W17, on the old test load: count 4 at slow_cold, no count at fast_cold (a time reversal of the Icarus shim voids the run) | open |
+| window_high_edge, 3 sigma of 30 | +-12 mV | -10.0 mV at fast_hot | met |
+| window_low_edge, 3 sigma of 30 | +-12 mV | -8.6 mV at fast_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
+| selftest_typ | pass 1 | pass 1, count 0, 58.9 mV under the test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples | met |
+| selftest | pass 1 | pass 1 at typ, slow_hot, slow_cold and fast_hot (58.9, 65.9, 68.6 and 72.0 mV under); no value at fast_cold, where the run stopped with 'timestep too small' 1.3 us into the test load's release | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
@@ -76,18 +78,18 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | local_loop_margin, no load and 20 mA (project rows) | 45 deg | 79.9 and 72.1 deg at fast_hot | met |
 | vin_step_peak (project row) | 1.32 V | 2.07 V at typ, 1.96 V at fast_hot | open |
 | vin_step_settled (project row) | +-2 % | -0.22 % at slow_hot | met |
-| bist_load_current (project row) | 20 to 25.5 mA | 20.01 mA at slow_hot, 25.44 mA at fast_cold (single runs, 26 December 2026, 05:05 to 05:12 UTC, on the redesigned test load) | met |
-| test_step_match_undershoot (project row): under the test load over under the specification's step | 0.85 to 1.15 | 0.678 at slow_hot; 0.855 at typ, 0.876 to 1.047 at the other corners (same runs) | open |
-| test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold (same runs) | open |
+| bist_load_current (project row) | 20 to 25.5 mA | 20.01 mA at slow_hot, 25.44 mA at fast_cold | met |
+| test_step_match_undershoot (project row): under the test load over under the specification's step | 0.85 to 1.15 | 0.678 at slow_hot; 0.855 at typ, 0.877 to 1.047 at the other corners | open |
+| test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold | open |
 | sequencer_cosim (project row) | 1 | 1 | met |
-| selftest_catches_dip (project row) | pass 0 | pass 1 in W19 (.ci/run on 39b496e, the redesigned divider); pass 0 in W17 | open |
+| selftest_catches_dip (project row) | pass 0 | pass 1 (pass 0 in W17, before the divider's redesign) | open |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
 | DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
 | planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
 
 The test load was redesigned on 26 December 2026 so that its edge follows the specification's step
 from its first nanoseconds (`doc/failures.rst`, The test load did not apply the specification's
-step), and the rows it touches quote single runs on it; the self-test and bist_load benches now
+step); the self-test and bist_load benches now
 start from a settled regulator. The quiescent current is that of the whole macro, read once the regulator's schedule has settled,
 hundreds of microseconds after power-up. The test load's reference core runs only while test_en is
 high, and the amplifier's cascode biases run at Iu/2. The extracted core draws its mismatch samples
@@ -134,7 +136,7 @@ amplifier's longer bias resistors to 273,820 um2.
 `signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
 extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
 plants one fault, the Via4 from Cc1's bottom plate to gb left out of the script, which LVS must
-catch. In W17 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
+catch. In W19 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
 compared) gave SIGNOFF PASS:
 
 | item | result |
@@ -176,7 +178,7 @@ that the tools and the kit are there. `.ci/run` runs the second command and prin
 (single runs of 25 December 2026), against the 5 minutes planned, and 13.8 minutes at typ with the
 core extracted, beside two other runs (single run of 08:38 UTC), and 17.8 minutes at typ with the
 present circuit beside other runs (single run of 22:05 UTC); it stands in the open items. The whole
-run took 35.2 minutes and 200 CPU minutes in W17 on 8 cores, with the core's configuration beside
+run took 44.7 minutes and 286 CPU minutes in W19 on 8 cores, with the core's configuration beside
 the regulator's. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
