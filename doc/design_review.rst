@@ -308,6 +308,13 @@ Review of the whole macro
      - partly fixed
      - Output device at ten times its diode; 1.7 uA divider.
      - ``bist_load``: undershoot ratio 0.68 to 1.05, overshoot 0.57 to 0.81.
+   * - MR4
+     - With the tester's clock running, the latches' kickback piles up on the 1.7 uA divider: both
+       edges 5 to 8 mV low.
+     - fixed
+     - Each latch evaluates for 16 to 33 ns of a period, not half of it; dp and dn are not
+       precharged.
+     - ``window_clocked``: 3 sigma -10.3 and -11.5 mV at fast_hot.
 
 Departures from the architecture
 --------------------------------

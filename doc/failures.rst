@@ -947,3 +947,55 @@ with the latches in place, is still 57 mV high 110 ns after its switch closes an
 80 cycles to come within 0.3 mV (copies of the window bench, 26 December 2026, 05:00 UTC). That div
 still stands high at the planted dip is the likely cause; no run has confirmed it and no fix is
 built. The row stands in the open items.
+
+The latches' kickback piled up on the divider with the clock running
+--------------------------------------------------------------------
+
+The window bench gives the latches one clock edge from the operating point. In the self-test the
+tester's clock runs, and each latch draws charge from its inputs while it evaluates and gives it
+back in reset. On the 1.7 uA divider (about 0.13 MOhm and 7 pF on div, 0.9 us) div cannot follow
+that within a period, so its level before each edge stands off its average. The window_clocked
+bench (the window blocks as in ldo_bist, the clock and test_en through sg13g2_buf_2 cells and the
+level-ups, 80 settle cycles, then the output swept through each edge at 0.8 mV a period) read
+-6.42 and -6.42 mV at fast_hot, nominal, against -1.5 and -3.5 mV on the window bench (single
+``signoff sim`` runs, 26 December 2026, 10:04 and 10:01 UTC). In a copy of it with 0 V sources in
+the inputs, each latch input on div drew 20.5 fC net per evaluation (74 fC into the input device,
+54 fC back from its dummy) and gave it back in reset, and div stood 3.1 mV above its average over
+the cycle 2 ns before each edge.
+
+Attempts, each on copies of both benches at fast_hot, nominal:
+
+1. Larger dummies (5 by 6 um to 6 and 7 by 6 um), to balance the charge of each phase: div's
+   level before the edge came within 0.5 mV, but the dummy's early charge moved the decision
+   itself, so the single-edge bench read -4.5 and -5.5 mV and -6.5 and -7.5 mV, and the clocked
+   one -6.4 and -7.2 mV and -5.6 and -7.2 mV. Not kept.
+2. A second dummy on each input fed through 200 kOhm of rhigh, to give back the rest of the charge
+   after the decision: clocked -4.8 and -6.4 mV (2 by 6 um) and -2.4 and -4.0 mV (3 by 6 um), but
+   the single-edge bench read -5.5 and -6.5 to -7.5 mV, because a decision near balance takes 7 ns
+   and the slow dummy has given back part of its charge by then. Not kept.
+3. A short evaluation: ck is high from clk's rising edge until an RC-delayed copy of clk turns it
+   off, so the charge's average over the period falls with ck's high time. With rhigh and a MIM
+   the high time spread from 10.6 ns at fast_hot to 33.7 ns at slow_cold (rhigh's temperature
+   coefficient); with rppd (0.5 by 140 um) and a 16 by 16 um MIM it is 15.7 ns at fast_cold to
+   32.9 ns at slow_hot, about twice a decision's clock-to-output delay. Clocked, nominal: -3.2 and
+   -3.2 mV at typ, -2.4 and -2.4 mV at slow_cold, -3.2 and -3.2 mV at slow_hot, -3.2 and -4.0 mV
+   at fast_cold and fast_hot; the single-edge bench read as before at all five corners (single
+   runs of copies, 10:26 to 10:31 UTC). With 10 mismatch samples at fast_hot, 3 sigma -10.34 and
+   -11.54 mV (``signoff sim``, 10:32 to 10:39 UTC). But the selftest bench at typ then stopped
+   with 'timestep too small' 21 ns after a rising clock edge, where ck falls (1.52757 ms; ``signoff
+   sim``, 10:31 UTC), and did so again in copies with every node shunted by 1e10 Ohm (1.50397 ms),
+   with the NAND3's stack reordered (1.52977 ms) and without KLU (1.50817 ms), each at the same
+   point of a cycle. No node of the latch or the test load moved out of line in the steps before
+   it (copies that saved them, 10:48 and 11:00 UTC). Not kept as it stood.
+4. The short evaluation of attempt 3, and no precharge on dp and dn. In those runs ck's rising edge
+   lifted dp and dn to 4.08 V on a VIN of 3.3 V through the precharge devices' gates, with their
+   junctions to the well forward biased (a copy of the clocked bench at typ); without those two
+   devices dp and dn charge through the regenerative NMOS to a threshold under VIN. A copy of the
+   selftest bench at typ with this change ran through (count 0, pass 1, 59.2 mV under the test
+   load; 11:35 to 11:52 UTC). Which node stopped the simulator in attempt 3 was not found. The
+   change moves the kickback, so the dummies went from 5 by 6 um to 3.5 by 6 um, which leaves the
+   single-edge trip points within -0.5 and +1.5 mV at the five corners and the clocked ones within
+   -1.6 and -3.2 mV (single runs of copies, 12:00 UTC). Kept.
+
+A run of the clocked bench takes 130 to 150 s of one core: about 300 to 450 time points a cycle at
+the latches' edges over 170 cycles; a looser maximum step does not change that.
