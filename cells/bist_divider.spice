@@ -31,10 +31,11 @@ XR12 b8 sw sw rhigh w=4.8u l=200u
 * the resistor time constants, so div steps straight to 0.75 vout when the
 * switch closes and stays there at any frequency. Seen from vout the divider
 * adds about 1.3 pF with the switch closed, near 1% of the 100 pF load, so the
-* self-test's step sees the load of the specification. div carries about 6 pF
-* against a ladder tap's 16 pF, so the latches' kickback moves div further than
-* a tap; the window bench reads the trip points after one clock edge, the
-* window_clocked bench with the clock running as in the self-test.
+* self-test's step sees the load of the specification. div carries about 7 pF
+* for two latches and each ladder tap about half of that for one, so the
+* latches' kickback moves both inputs of a latch alike; the window bench reads
+* the trip points after one clock edge, the window_clocked bench with the clock
+* running as in the self-test.
 XC1 vout div cap_cmim w=33u l=33u $ top unit, about 1.8 pF
 XC2 vout div cap_cmim w=33u l=33u $ top unit
 XC3 vout div cap_cmim w=33u l=33u $ top unit

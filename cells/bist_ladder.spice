@@ -86,10 +86,13 @@ XR79 n79 n78 vss rhigh w=1u l=200u
 XR80 vref n79 vss rhigh w=1u l=200u
 
 * TAP CAPACITORS
-* 16.4 pF on each tap holds the kickback of one latch, and equals half of the
-* divider's capacitance, which serves two latches
-XC1 lo vss cap_cmim w=74u l=74u
-XC2 lo vss cap_cmim w=74u l=74u
-XC3 hi vss cap_cmim w=74u l=74u
-XC4 hi vss cap_cmim w=74u l=74u
+* Each tap serves one latch and div serves two, so a tap carries about half of
+* div's 7 pF: then the kickback of each clock edge, and its average over the
+* running clock, which neither div nor a tap can follow within a period, move
+* both inputs of a latch alike. The MIM units give about 2 pF a tap; the latch's
+* input and the ladder's own capacitance to its wells make up the rest.
+XC1 lo vss cap_cmim w=25u l=25u $ about 0.95 pF
+XC2 lo vss cap_cmim w=25u l=25u $ as XC1
+XC3 hi vss cap_cmim w=25u l=25u $ as XC1
+XC4 hi vss cap_cmim w=25u l=25u $ as XC1
 .ends

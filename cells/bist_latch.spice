@@ -1,20 +1,9 @@
 .subckt bist_latch vin vss clk en inp inn q
-* CLOCK GATING AND EVALUATION PULSE
-* ck is high from the rising edge of clk until late_b falls, 16 to 33 ns over the
-* corners, not for the whole half period. The input pair draws charge from inp and
-* inn while ck is high and gives it back in reset; on the tester's running clock the
-* divider (about 0.13 MOhm and 7 pF, 0.9 us) cannot follow that, and its level shifts
-* by the charge's average over the period, which falls with ck's high time.
-XMP1 clkb clk vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small NAND3, drives one inverter
+* CLOCK GATING
+XMP1 clkb clk vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small NAND, drives one inverter
 XMP2 clkb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP1
-XMP20 clkb late_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP1
-XMN1 clkb clk n1 vss sg13_hv_nmos w=3u l=0.5u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u $ tripled for the three-high stack
-XMN2 n1 en n2 vss sg13_hv_nmos w=3u l=0.5u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u $ as XMN1
-XMN20 n2 late_b vss vss sg13_hv_nmos w=3u l=0.5u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u $ as XMN1
-XR20 clk clkd vss rppd w=0.5u l=140u $ 74 kOhm with XC20, about 28 ns: ck's high time is 16 ns at fast_cold to 33 ns at slow_hot, about twice a decision's clock-to-output delay at each corner (7 to 17 ns)
-XC20 clkd vss cap_cmim w=16u l=16u $ about 0.38 pF; rppd and MIM, not rhigh, whose temperature coefficient spreads the delay threefold over the corners
-XMP21 late_b clkd vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ threshold inverter on the slow ramp; minimum size keeps its crossing current small
-XMN21 late_b clkd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u $ as XMP21
+XMN1 clkb clk n1 vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ doubled for the two-high stack
+XMN2 n1 en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u $ as XMN1
 XMP3 ck clkb vin vin sg13_hv_pmos w=8u l=0.5u ng=2 ad=3.2p as=3.2p pd=16.8u ps=16.8u $ sub-ns edge into the tail, precharge and dummy gates
 XMN3 ck clkb vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ half the PMOS width for balanced edges
 XMP4 enb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ static signal, minimum drive
@@ -32,8 +21,8 @@ XMN7 dn inn tail vss sg13_hv_nmos w=15u l=3u ng=2 ad=6p as=6p pd=30.8u ps=30.8u 
 * ns as the input channel forms.
 XR1 ck ckp vss rppd w=0.5u l=38u $ 20 kOhm, about 3 ns with the dummy's gate
 XR2 ck ckn vss rppd w=0.5u l=38u $ as XR1
-XMN8 ckp inp ckp vss sg13_hv_nmos w=3.5u l=6u ng=1 ad=1.4p as=1.4p pd=7.8u ps=7.8u $ 21 um2, near half the input gate area: with dp and dn unprecharged it leaves the single-edge trip points within 1.5 mV of their set points at the five corners
-XMN9 ckn inn ckn vss sg13_hv_nmos w=3.5u l=6u ng=1 ad=1.4p as=1.4p pd=7.8u ps=7.8u $ as XMN8
+XMN8 ckp inp ckp vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u $ two thirds of the input gate area balances the charge 2 to 6 ns into evaluation
+XMN9 ckn inn ckn vss sg13_hv_nmos w=5u l=6u ng=1 ad=2p as=2p pd=10.8u ps=10.8u $ as XMN8
 
 * REGENERATIVE PAIRS
 * inp above inn pulls dp and then outn down first
@@ -43,11 +32,10 @@ XMP5 outn outp vin vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.
 XMP6 outp outn vin vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u $ matched to XMP5
 
 * PRECHARGE
-* outn and outp only. dp and dn charge through XMN10 and XMN11 to a threshold
-* under VIN, so ck's rising edge, coupled through a precharge device's gate,
-* cannot lift them above VIN.
-XMP7 outn ck vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small: the reset phase of 67 ns or more is ample, and little charge is injected
+XMP7 outn ck vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ small: 50 ns to precharge, little charge injection
 XMP8 outp ck vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP7
+XMP9 dp ck vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP7
+XMP10 dn ck vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u $ as XMP7
 
 * OUTPUT INVERTERS
 * equal loads on outn and outp whatever the state of the SR latch

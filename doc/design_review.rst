@@ -51,8 +51,9 @@ Findings on the plan
      - StrongARM kickback through a high-impedance divider shifts both window edges by 20 to
        27 mV, and the unit matching of rhigh needs area.
      - blocks the window rows
-     - A 10 uA divider of identical rhigh units with MIM capacitors across its sections in the same
-       ratio (see R2 below), 15 pF on each ladder tap, identical ladder units.
+     - A divider of identical rhigh units with MIM capacitors across its sections in the same
+       ratio (see R2 below), each ladder tap at half the divider's capacitance, identical ladder
+       units.
      - ``window`` bench, divider and tap voltages at the decision instant
      - W2, nominal at typ: divider 0.9444 V, high tap 0.9447 V and low tap 0.8548 V at the decision instant, 0.08 mV of kickback left (0.63 mV peak). With 30 mismatch samples at each corner the edges lie within -8.6 and +7.3 mV (high) and -7.8 and +6.5 mV (low), 3 sigma about the mean; both window rows are met.
    * - DR6
@@ -312,9 +313,8 @@ Review of the whole macro
      - With the tester's clock running, the latches' kickback piles up on the 1.7 uA divider: both
        edges 5 to 8 mV low.
      - fixed
-     - Each latch evaluates for 16 to 33 ns of a period, not half of it; dp and dn are not
-       precharged.
-     - ``window_clocked``: 3 sigma -10.3 and -11.5 mV at fast_hot.
+     - Each ladder tap carries half of div's capacitance again (2 pF of MIM, was 16 pF).
+     - ``window_clocked``, 3 sigma of 10 samples at five corners.
 
 Departures from the architecture
 --------------------------------

@@ -986,16 +986,30 @@ Attempts, each on copies of both benches at fast_hot, nominal:
    sim``, 10:31 UTC), and did so again in copies with every node shunted by 1e10 Ohm (1.50397 ms),
    with the NAND3's stack reordered (1.52977 ms) and without KLU (1.50817 ms), each at the same
    point of a cycle. No node of the latch or the test load moved out of line in the steps before
-   it (copies that saved them, 10:48 and 11:00 UTC). Not kept as it stood.
+   it (copies that saved them, 10:48 and 11:00 UTC). Not kept.
 4. The short evaluation of attempt 3, and no precharge on dp and dn. In those runs ck's rising edge
    lifted dp and dn to 4.08 V on a VIN of 3.3 V through the precharge devices' gates, with their
    junctions to the well forward biased (a copy of the clocked bench at typ); without those two
-   devices dp and dn charge through the regenerative NMOS to a threshold under VIN. A copy of the
-   selftest bench at typ with this change ran through (count 0, pass 1, 59.2 mV under the test
-   load; 11:35 to 11:52 UTC). Which node stopped the simulator in attempt 3 was not found. The
-   change moves the kickback, so the dummies went from 5 by 6 um to 3.5 by 6 um, which leaves the
-   single-edge trip points within -0.5 and +1.5 mV at the five corners and the clocked ones within
-   -1.6 and -3.2 mV (single runs of copies, 12:00 UTC). Kept.
+   devices dp and dn charge through the regenerative NMOS to a threshold under VIN, and the
+   dummies went from 5 by 6 um to 3.5 by 6 um for the changed kickback. A copy of the selftest
+   bench at typ ran through (count 0, pass 1, 59.3 mV under the test load; ``signoff sim``, 12:01
+   to 12:20 UTC), and window_clocked read 3 sigma -9.19 and -10.88 mV at fast_hot (10 samples).
+   In W20 (.ci/run on a clean clone of c95bf86, from 12:22 UTC) window_clocked met both rows (3
+   sigma -8.42 and -9.89 mV at worst, at typ), but the selftest bench stopped with 'timestep too
+   small' at slow_cold (1.50217 ms) and fast_cold (1.50016 ms, before test mode, while the
+   disabled latches' delay inverters switch), so it was taken out and the latch is as it was
+   before these attempts. What stops the simulator was not found.
+5. The ladder taps' capacitance matched to the divider's again. The taps were sized at half the
+   divider's capacitance when div carried about 33 pF (each tap serves one latch, div two), and
+   kept their 16 pF when the divider's fell to about 7 pF. With the MIM units on each tap cut from
+   74 by 74 um to 25 by 25 um (about 2 pF a tap with the latch's input and the ladder's own
+   capacitance), the first edge's kickback and the running clock's pile-up move both inputs of a
+   latch alike. On the latch as it was: clocked, nominal, -0.0 and +1.6 mV at fast_hot, -0.8 and
+   +0.8 mV at typ, -0.8 and -0.8 mV at slow_hot and slow_cold, -0.8 and -0.0 mV at fast_cold; the
+   single-edge bench within -0.5 and +1.5 mV at the five corners (single runs of copies, 12:55 to
+   13:09 UTC; 2 by 30 by 30 um read -2.4 and -1.6 mV clocked at fast_hot, 2 by 35 by 35 um -4.0
+   and -3.2 mV). Kept. Before it, on the same latch, window_clocked at fast_hot with 10 samples
+   read 3 sigma -15.34 and -14.24 mV (``signoff sim``, 12:52 to 13:09 UTC).
 
 A run of the clocked bench takes 130 to 150 s of one core: about 300 to 450 time points a cycle at
 the latches' edges over 170 cycles; a looser maximum step does not change that.
