@@ -944,9 +944,13 @@ On the divider of 1.7 uA the selftest_dip bench read pass 1 at typ in W19 (.ci/r
 of 39b496e): the self-test missed the planted 100 mV dip that it caught on the 10 uA divider (W17).
 That bench runs the sequencer with 4 settle cycles (0.4 us) instead of 80, while the new divider,
 with the latches in place, is still 57 mV high 110 ns after its switch closes and needs most of the
-80 cycles to come within 0.3 mV (copies of the window bench, 26 December 2026, 05:00 UTC). That div
-still stands high at the planted dip is the likely cause; no run has confirmed it and no fix is
-built. The row stands in the open items.
+80 cycles to come within 0.3 mV (copies of the window bench, 26 December 2026, 05:00 UTC). With the
+sequencer's 80 settle cycles, as in the product, the bench counts the dip (count 1, pass 0; a
+``signoff sim`` run of 26 December 2026, 12:24 to 12:49 UTC), so the bench now runs a build of the
+sequencer with 80 settle cycles and 16 load and idle cycles. A divider switched at the top instead,
+drawn so that div would step straight to 0.75 vout when the switch closes (not measured), still
+missed the dip with 4 settle cycles (count 0, pass 1; 12:23 to 12:38 UTC) and moved the window bench's edges by +2 mV at
+fast_hot and slow_cold, so it was not kept; why it missed was not looked into.
 
 The latches' kickback piled up on the divider with the clock running
 --------------------------------------------------------------------

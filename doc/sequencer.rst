@@ -78,9 +78,10 @@ outputs leave through dac_bridge into sg13g2_buf cells powered from vcore,
 so every output has a transistor driver. Every bridge and the d_cosim output
 have a delay of 100 ps, and the dac_bridge edges take 100 ps.
 
-``make rtl`` compiles ``build/rtl/bist_sequencer.vvp`` with the default counts
-and ``build/rtl/bist_sequencer_short.vvp`` with counts of 4, 16 and 16 for the
-cosimulation bench. The deck, not the subcircuit, defines the model
+``make rtl`` compiles ``build/rtl/bist_sequencer.vvp`` with the default counts,
+``build/rtl/bist_sequencer_short.vvp`` with counts of 4, 16 and 16 for the
+cosimulation bench, and ``build/rtl/bist_sequencer_dip.vvp`` with 80, 16 and 16
+for the dip bench, whose divider must settle as a part's does. The deck, not the subcircuit, defines the model
 ``bist_sequencer_rtl`` and names the build as
 ``$ROOT/build/rtl/<name>.vvp``. signoff replaces ``$ROOT`` and links the file
 into the run folder. To run a deck by hand, replace ``$ROOT`` with the
