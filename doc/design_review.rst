@@ -105,10 +105,10 @@ Findings on the plan
      - costs test time
      - The datasheet will give the wait before start.
      - startup bench, taps' settling time
-     - W2: after a 10 us ramp of the reference the taps stay within 0.5 mV of their final values
-       from 547 us (fast_hot) to 1398 us (slow_cold), 1016 us at typ: a time constant near 140 us,
-       not 40 us, because the 57/80 tap sits behind about 4.5 MOhm. The wait before start is
-       therefore about 1.5 ms.
+     - W21: after a 10 us ramp of the reference the taps stay within 0.5 mV of their final values
+       from 75 us (fast_hot) to 220 us (slow_cold), 139 us at typ, with about 2 pF of MIM on each
+       tap (W2, with 16 pF: 547 to 1398 us). The benches wait 1.5 ms, which the regulator's
+       schedule nodes need.
 
 Second review of the plan
 -------------------------
@@ -314,7 +314,7 @@ Review of the whole macro
        edges 5 to 8 mV low.
      - fixed
      - Each ladder tap carries half of div's capacitance again (2 pF of MIM, was 16 pF).
-     - ``window_clocked``, 3 sigma of 10 samples at five corners.
+     - ``window_clocked``, 3 sigma of 10 samples: -8.8 and 6.8 mV at typ (W21).
 
 Departures from the architecture
 --------------------------------

@@ -998,9 +998,9 @@ Attempts, each on copies of both benches at fast_hot, nominal:
    dummies went from 5 by 6 um to 3.5 by 6 um for the changed kickback. A copy of the selftest
    bench at typ ran through (count 0, pass 1, 59.3 mV under the test load; ``signoff sim``, 12:01
    to 12:20 UTC), and window_clocked read 3 sigma -9.19 and -10.88 mV at fast_hot (10 samples).
-   In W20 (.ci/run on a clean clone of c95bf86, from 12:22 UTC) window_clocked met both rows (3
-   sigma -8.42 and -9.89 mV at worst, at typ), but the selftest bench stopped with 'timestep too
-   small' at slow_cold (1.50217 ms) and fast_cold (1.50016 ms, before test mode, while the
+   In W20 (.ci/run on a clean clone of c95bf86, from 12:22 UTC) window_clocked met both rows at
+   typ (3 sigma -8.42 and -9.89 mV; the rows had no corners list and ran at typ alone), but the
+   selftest bench stopped with 'timestep too small' at slow_cold (1.50217 ms) and fast_cold (1.50016 ms, before test mode, while the
    disabled latches' delay inverters switch), so it was taken out and the latch is as it was
    before these attempts. What stops the simulator was not found.
 5. The ladder taps' capacitance matched to the divider's again. The taps were sized at half the
@@ -1013,7 +1013,11 @@ Attempts, each on copies of both benches at fast_hot, nominal:
    single-edge bench within -0.5 and +1.5 mV at the five corners (single runs of copies, 12:55 to
    13:09 UTC; 2 by 30 by 30 um read -2.4 and -1.6 mV clocked at fast_hot, 2 by 35 by 35 um -4.0
    and -3.2 mV). Kept. Before it, on the same latch, window_clocked at fast_hot with 10 samples
-   read 3 sigma -15.34 and -14.24 mV (``signoff sim``, 12:52 to 13:09 UTC).
+   read 3 sigma -15.34 and -14.24 mV (``signoff sim``, 12:52 to 13:09 UTC). In W21 (.ci/run on a
+   clean clone of fa6d319, from 13:28 UTC) window_clocked read 3 sigma -8.77 and 6.81 mV at typ,
+   the only corner its rows named then; the window rows read 9.37 mV at slow_hot and 5.72 mV at
+   fast_hot at worst, and the self-test at fast_hot counted 1 (72.0 mV under), where in W19, with
+   the edges about 3.5 mV low, it counted 0.
 
 A run of the clocked bench takes 130 to 150 s of one core: about 300 to 450 time points a cycle at
 the latches' edges over 170 cycles; a looser maximum step does not change that.
