@@ -15,6 +15,10 @@
 * in-window decision and the first out-of-window one. Unlike benches/window.sp, each decision
 * here carries the kickback of every cycle before it.
 
+* rshunt gives every node 1e12 Ohm to ground (3.6 pA at VIN). Without it, one mismatch sample at
+* fast_cold stopped with 'timestep too small' at a clock edge 0.7 us into the low sweep.
+.options rshunt=1e12
+
 .param period=100n t_en=0.5u
 .param t_high={t_en + 8u}
 .param t_low={t_high + 4.5u}
@@ -55,6 +59,14 @@ Cbelow below 0 5f
 .control
 save vout div hi lo above below clk
 tran 2n 17u
+
+* A run that stops early must give no trip point, because the searches below would read the
+* truncated sweep as an edge outside it.
+let t_last = time[length(time) - 1]
+if t_last < 16.99e-6
+  echo "window_clocked: the transient stopped at $&t_last s of 17 us"
+  quit 1
+end
 
 * t_high, t_low and period as in the .param lines above (the control language cannot read them)
 let t_high = 8.5e-6

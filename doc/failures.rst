@@ -1021,3 +1021,23 @@ Attempts, each on copies of both benches at fast_hot, nominal:
 
 A run of the clocked bench takes 130 to 150 s of one core: about 300 to 450 time points a cycle at
 the latches' edges over 170 cycles; a looser maximum step does not change that.
+
+The clocked window bench read an edge from a run that had stopped
+-----------------------------------------------------------------
+
+The first .ci/run with the window_clocked rows at all five corners (on 1a57792 and its
+documentation commit) ended in SIGNOFF FAIL, with the spec check failed; only its last lines were
+kept, so the failing row is inferred from the runs that followed. Run again alone (``signoff sim``,
+26 December 2026, 15:45 to 15:55 UTC), mismatch sample 2 at fast_cold stopped with 'timestep too
+small' at 13.70 us, on a falling clock edge 0.7 us into the low sweep, and the bench still printed
+its figures: the search found no out-of-window decision in the truncated sweep and gave -16 mV,
+the end of the span, so the low edge read 3 sigma -17.98 mV. slow_cold and fast_hot met both rows
+in the same runs (-9.28 mV worst, at fast_hot).
+
+The bench now quits without a figure when the transient ends before 17 us, so a stopped run fails
+its row. In copies of that sample, rshunt of 1e12 or 1e15 Ohm, gmin of 1e-10, trap integration, a
+step of 1 or 5 ns, or 1 TOhm on a few nodes of the latches each let the run through (-1.6 mV on the
+low edge), while itl4 of 30 or 100 did not; the failing step is the same with any set of saved
+nodes. What stops the simulator there was not found. The deck takes rshunt=1e12 (3.6 pA at VIN),
+and with it the rows met at every corner: 3 sigma -10.00 and -8.43 mV at slow_cold at worst
+(``signoff sim`` of all five corners, 10 samples each, 16:19 to 16:47 UTC).

@@ -48,7 +48,8 @@ fa6d319 with CI=true and an empty HOME on 26 December 2026 (from 13:28 UTC, 8 co
 and 230 CPU minutes, over the 30 minutes planned, which stands in the open items). `signoff run
 signoff/ldo.toml` gave SIGNOFF OPEN (every failing row is in the open items); `signoff run
 signoff/ldo_core.toml`, run beside it, gave SIGNOFF PASS. In W21 the window_clocked rows ran at typ
-alone, for want of a corners list; commit 1a57792 runs them at the five corners. The core (ldo_bias,
+alone, for want of a corners list; they now run at the five corners, and their row in the table
+gives a separate run of the five. The core (ldo_bias,
 ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass device, the
 assist and the self-test blocks as schematics, with no mismatch unless the row says so, at five
 corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
@@ -82,7 +83,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold | open |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0, count 1, with the sequencer's 80 settle cycles | met |
-| window_clocked_high_edge and _low_edge (project rows): trip points with the tester's clock running, 3 sigma of 10 | +-12 mV | -8.8 and 6.8 mV at typ (the only corner run in W21) | met at typ |
+| window_clocked_high_edge and _low_edge (project rows): trip points with the tester's clock running, 3 sigma of 10 | +-12 mV | -8.8 and 6.8 mV at typ (the only corner run in W21); at the five corners -10.0 and -8.4 mV at slow_cold (`signoff sim` of the five corners, 26 December 2026, 16:19 to 16:47 UTC) | met |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
 | DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
 | planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
@@ -182,7 +183,8 @@ that the tools and the kit are there. `.ci/run` runs the second command and prin
 core extracted, beside two other runs (single run of 08:38 UTC), and 17.8 minutes at typ with the
 present circuit beside other runs (single run of 22:05 UTC); it stands in the open items. The whole
 run took 35.6 minutes and 230 CPU minutes in W21 on 8 cores (with the window_clocked rows at typ
-alone), with the core's configuration beside the regulator's. While designing,
+alone), with the core's configuration beside the regulator's; the window_clocked rows at the five
+corners add about 120 CPU minutes, which stands in the open items. While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
