@@ -16,6 +16,14 @@ Whole self-test at one corner, sequencer in the loop
 * same count and deviations.
 .options klu chgtol=1e-12
 
+* STEP PACING
+* fast_cold stopped with 'timestep too small' 1.14 us after load_en falls, where the test load's
+* quiet detector switches: the steps had grown to 9 ns between clock edges, and quiet rose 0.25 V
+* in the last of them. This source, tied to nothing else, puts a breakpoint every 1 ns for the 3 us
+* after load_en falls (1.5252 ms, set by the sequencer's counts).
+Vpace pace 0 pulse(0 1 1.5252m 1n 1n 1n 4n 750)
+Rpace pace 0 1k
+
 .param vref=1.2 period=100n
 * START-UP
 * A part at sort has been powered for about 1.5 ms when the tester starts it, and the load schedule

@@ -1041,3 +1041,27 @@ low edge), while itl4 of 30 or 100 did not; the failing step is the same with an
 nodes. What stops the simulator there was not found. The deck takes rshunt=1e12 (3.6 pA at VIN),
 and with it the rows met at every corner: 3 sigma -10.00 and -8.43 mV at slow_cold at worst
 (``signoff sim`` of all five corners, 10 samples each, 16:19 to 16:47 UTC).
+
+The self-test at fast_cold stopped in the test load's release
+--------------------------------------------------------------
+
+The selftest bench at fast_cold stopped with 'timestep too small' at 1.52634 ms, 1.14 us after
+load_en falls, in W19 and W21 and in every copy since. A copy that saved every node (26 December
+2026, 16:14 to 16:34 UTC) shows where: as x falls, the test load's quiet detector rises towards the
+NAND that ends the release, and between two clock edges the steps had grown from 0.7 to 9.3 ns
+while quiet rose from 0.02 to 0.06 V and then by 0.25 V in the last step. No step after it
+converged. quiet carries a few fF, far under the bench's chgtol of 1 pC, so its truncation error
+does not hold the step back.
+
+Copies at fast_cold with rshunt of 1e12 Ohm, gmin of 1e-10 or itl4 of 100 stopped at the same
+time. Trapezoidal integration ran through at fast_cold (count 0, pass 1, 57.6 mV under the test
+load) but stopped at typ at 1.52662 ms, at the same point of the release. ngspice's default
+chgtol ran past it, at about four times the time points. The bench now keeps chgtol and puts a
+breakpoint every 1 ns for the 3 us after load_en falls, from a pacing source tied to nothing else.
+With it every corner runs through the release (``signoff sim`` of the five corners, 17:05 to 17:27
+UTC), and typ, slow_hot, slow_cold and fast_hot read as in W21. At fast_cold the run reaches its
+end with 56.9 mV under the test load, and the project's own reading of sdo gives count 0 and pass
+1, but the Icarus shim printed "Error: time reversal (0.001542250372->0.001542250351)" where done
+rises: ngspice took a step back by 21 ps after the sequencer had run to the later time, which the
+shim cannot undo. signoff takes no value from a run with that line, so the row stays without a
+value at fast_cold. What makes ngspice step back there was not looked into.
