@@ -65,6 +65,11 @@ repeat 5
   let setting = (bound_low + bound_high)/2
   alter Vout dc = $&setting
   tran 1n 50n
+  let t_last = time[length(time) - 1]
+  if t_last < 49.9e-9
+    echo "window: a high-edge trial stopped early"
+    quit 1
+  end
   let decided = v(above)[length(v(above)) - 1]
   let level = v(vout)[0]
   if decided > 0.8
@@ -101,6 +106,11 @@ repeat 5
   let setting = (bound_low + bound_high)/2
   alter Vout dc = $&setting
   tran 1n 50n
+  let t_last = time[length(time) - 1]
+  if t_last < 49.9e-9
+    echo "window: a low-edge trial stopped early"
+    quit 1
+  end
   let decided = v(below)[length(v(below)) - 1]
   let level = v(vout)[0]
   if decided > 0.8

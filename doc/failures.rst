@@ -1035,7 +1035,8 @@ the end of the span, so the low edge read 3 sigma -17.98 mV. slow_cold and fast_
 in the same runs (-9.28 mV worst, at fast_hot).
 
 The bench now quits without a figure when the transient ends before 17 us, so a stopped run fails
-its row. In copies of that sample, rshunt of 1e12 or 1e15 Ohm, gmin of 1e-10, trap integration, a
+its row. The window bench, whose trials read the latch's last state in the same way, quits as
+well when a trial ends before its 50 ns. In copies of that sample, rshunt of 1e12 or 1e15 Ohm, gmin of 1e-10, trap integration, a
 step of 1 or 5 ns, or 1 TOhm on a few nodes of the latches each let the run through (-1.6 mV on the
 low edge), while itl4 of 30 or 100 did not; the failing step is the same with any set of saved
 nodes. What stops the simulator there was not found. The deck takes rshunt=1e12 (3.6 pA at VIN),
