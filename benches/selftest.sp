@@ -20,9 +20,13 @@ Whole self-test at one corner, sequencer in the loop
 * fast_cold stopped with 'timestep too small' 1.14 us after load_en falls, where the test load's
 * quiet detector switches: the steps had grown to 9 ns between clock edges, and quiet rose 0.25 V
 * in the last of them. This source, tied to nothing else, puts a breakpoint every 1 ns for the 3 us
-* after load_en falls (1.5252 ms, set by the sequencer's counts).
+* after load_en falls (1.5252 ms, set by the sequencer's counts). The second does the same from
+* 1.542 ms to the end, where done rises: there fast_cold stepped back by 21 ps after the sequencer
+* had run to the later time, which the cosimulation cannot undo.
 Vpace pace 0 pulse(0 1 1.5252m 1n 1n 1n 4n 750)
 Rpace pace 0 1k
+Vpace_end pace_end 0 pulse(0 1 1.542m 1n 1n 1n 4n 150)
+Rpace_end pace_end 0 1k
 
 .param vref=1.2 period=100n
 * START-UP

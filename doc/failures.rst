@@ -1057,12 +1057,15 @@ does not hold the step back.
 Copies at fast_cold with rshunt of 1e12 Ohm, gmin of 1e-10 or itl4 of 100 stopped at the same
 time. Trapezoidal integration ran through at fast_cold (count 0, pass 1, 57.6 mV under the test
 load) but stopped at typ at 1.52662 ms, at the same point of the release. ngspice's default
-chgtol ran past it, at about four times the time points. The bench now keeps chgtol and puts a
-breakpoint every 1 ns for the 3 us after load_en falls, from a pacing source tied to nothing else.
-With it every corner runs through the release (``signoff sim`` of the five corners, 17:05 to 17:27
-UTC), and typ, slow_hot, slow_cold and fast_hot read as in W21. At fast_cold the run reaches its
-end with 56.9 mV under the test load, and the project's own reading of sdo gives count 0 and pass
-1, but the Icarus shim printed "Error: time reversal (0.001542250372->0.001542250351)" where done
-rises: ngspice took a step back by 21 ps after the sequencer had run to the later time, which the
-shim cannot undo. signoff takes no value from a run with that line, so the row stays without a
-value at fast_cold. What makes ngspice step back there was not looked into.
+chgtol ran through the whole run (count 0, pass 1, 58.2 mV), in 2.5 times the time of the others.
+The bench keeps chgtol and puts a breakpoint every 1 ns for the 3 us after load_en falls, from a
+pacing source tied to nothing else. With it every corner runs through the release (``signoff
+sim`` of the five corners, 17:05 to 17:27 UTC), and typ, slow_hot, slow_cold and fast_hot read as
+in W21. At fast_cold the run then reached its end, but the Icarus shim printed "Error: time
+reversal (0.001542250372->0.001542250351)" where done rises: ngspice took a step back by 21 ps
+after the sequencer had run to the later time, which the shim cannot undo, and signoff takes no
+value from a run with that line. A second pacing source over the last 0.6 us let it through, as
+did a d_cosim delay of 1 ns instead of 100 ps (copies, 17:25 to 17:44 UTC); the pacing was kept,
+since it leaves the sequencer's timing alone. With both sources the five corners run to their end
+with no error line (``signoff sim``, 17:45 to 18:05 UTC): count 0 at typ, slow_hot, slow_cold and
+fast_cold (58.8, 65.9, 68.4 and 56.9 mV under the test load) and count 1 at fast_hot (72.0 mV).

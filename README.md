@@ -70,7 +70,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | window_high_edge, 3 sigma of 30 | +-12 mV | 9.4 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | 5.7 mV at fast_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
 | selftest_typ | pass 1 | pass 1, count 0, 58.8 mV under the test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples | met |
-| selftest | pass 1 | pass 1 at typ, slow_hot and slow_cold (58.8, 65.9 and 68.4 mV under); pass 0 at fast_hot (count 1, 72.0 mV under: with the window's edges now within about 1.5 mV of their set points a sample falls under 1.14 V); no value at fast_cold, where the run stopped with 'timestep too small' 1.14 us into the test load's release; with the bench's step pacing there (a separate run of the five corners, 26 December 2026, 17:05 to 17:27 UTC) it runs to its end, 56.9 mV under, count 0 and pass 1 as read from sdo by the project, but the cosimulation printed a time-reversal error and signoff takes no value | open |
+| selftest | pass 1 | pass 1 at typ, slow_hot and slow_cold (58.8, 65.9 and 68.4 mV under); pass 0 at fast_hot (count 1, 72.0 mV under: with the window's edges now within about 1.5 mV of their set points a sample falls under 1.14 V); no value at fast_cold, where the run stopped with 'timestep too small' 1.14 us into the test load's release; with the bench's step pacing (a separate run of the five corners, 26 December 2026, 17:45 to 18:05 UTC) fast_cold passes (count 0, 56.9 mV under) and the other corners read as here | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
