@@ -43,19 +43,17 @@ with a pass bit.
 
 ## Results
 
-The table comes from W21, the last finished whole run: `.ci/run` on a clean clone of commit
-fa6d319 with CI=true and an empty HOME on 26 December 2026 (from 13:28 UTC, 8 cores, 35.6 minutes
-and 230 CPU minutes, over the 30 minutes planned, which stands in the open items). `signoff run
-signoff/ldo.toml` gave SIGNOFF OPEN (every failing row is in the open items); `signoff run
-signoff/ldo_core.toml`, run beside it, gave SIGNOFF PASS. In W21 the window_clocked rows ran at typ
-alone, for want of a corners list; they now run at the five corners, and their row in the table
-gives a separate run of the five. The core (ldo_bias,
+The table comes from W23, the last finished whole run: `.ci/run` on a clean clone of commit
+f5a1fac with CI=true and an empty HOME on 26 December 2026 (from 18:05 UTC, 8 cores, 45.6 minutes
+and 330 CPU minutes, over the 30 minutes and 200 CPU minutes planned, which stands in the open
+items). `signoff run signoff/ldo.toml` gave SIGNOFF OPEN (every failing row is in the open items);
+`signoff run signoff/ldo_core.toml`, run beside it, gave SIGNOFF PASS. The core (ldo_bias,
 ldo_ea, ldo_gain and ldo_discharge) is simulated as extracted from its layout, the pass device, the
 assist and the self-test blocks as schematics, with no mismatch unless the row says so, at five
 corners (typ tt 3.3 V 27 C; slow_hot and slow_cold ss 1.65 V at 125 and -40 C; fast_cold and
 fast_hot ff 3.6 V at -40 and 125 C).
 
-| row | limit | W21: worst, where | status |
+| row | limit | W23: worst, where | status |
 |---|---|---|---|
 | step_undershoot | 80 mV | 98.7 mV at slow_hot, 83.0 mV at fast_hot (70.3 mV at typ) | met at typ, slow_cold and fast_cold; open |
 | step_overshoot | 80 mV | 73.4 mV at slow_hot (46.3 mV at typ) | met |
@@ -70,7 +68,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | window_high_edge, 3 sigma of 30 | +-12 mV | 9.4 mV at slow_hot | met |
 | window_low_edge, 3 sigma of 30 | +-12 mV | 5.7 mV at fast_hot at the five corners; lost at ss, 3.6 V, -40 C, where the clock level-up stops switching while the output is still above 1.14 V | open |
 | selftest_typ | pass 1 | pass 1, count 0, 58.8 mV under the test load from a settled start; the output's minimum, 1.1392 V, lies under the 1.14 V edge between two samples | met |
-| selftest | pass 1 | pass 1 at typ, slow_hot and slow_cold (58.8, 65.9 and 68.4 mV under); pass 0 at fast_hot (count 1, 72.0 mV under: with the window's edges now within about 1.5 mV of their set points a sample falls under 1.14 V); no value at fast_cold, where the run stopped with 'timestep too small' 1.14 us into the test load's release; with the bench's step pacing (a separate run of the five corners, 26 December 2026, 17:45 to 18:05 UTC) fast_cold passes (count 0, 56.9 mV under) and the other corners read as here | open |
+| selftest | pass 1 | pass 1 at typ, slow_hot, slow_cold and fast_cold (58.8, 65.9, 68.4 and 56.9 mV under); pass 0 at fast_hot (count 1, 72.0 mV under: with the window's edges within about 1.5 mV of their set points a sample falls under 1.14 V) | open |
 | model_agreement, model_psrr | 15 %, 30 dB | no model yet | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 | not built yet | open |
 | discharge_local_gain (project row) | 10 | 2.0 at slow_cold, 20 mA (3.6 at slow_cold, no load) | open |
@@ -83,7 +81,7 @@ fast_hot ff 3.6 V at -40 and 125 C).
 | test_step_match_overshoot (project row) | 0.85 to 1.15 | 0.568 at slow_hot, 0.669 at typ, 0.808 at fast_cold | open |
 | sequencer_cosim (project row) | 1 | 1 | met |
 | selftest_catches_dip (project row) | pass 0 | pass 0, count 1, with the sequencer's 80 settle cycles | met |
-| window_clocked_high_edge and _low_edge (project rows): trip points with the tester's clock running, 3 sigma of 10 | +-12 mV | -8.8 and 6.8 mV at typ (the only corner run in W21); at the five corners -10.0 and -8.4 mV at slow_cold (`signoff sim` of the five corners, 26 December 2026, 16:19 to 16:47 UTC) | met |
+| window_clocked_high_edge and _low_edge (project rows): trip points with the tester's clock running, 3 sigma of 10 | +-12 mV | -10.0 and -8.4 mV at slow_cold | met |
 | core_startup_bias (ldo_core) | 1 uA | 3.77 uA at slow_cold | met |
 | DRC, LVS, extraction of ldo_core | clean | clean, 273,820 um2 | met |
 | planted faults | caught | Cc1 to ground: 168.0 mV over at slow_hot; CEA at 15 um: -36.3 deg at slow_cold; Cc1's via left out: LVS | met |
@@ -140,7 +138,7 @@ amplifier's longer bias resistors to 273,820 um2.
 `signoff/ldo_core.toml` judges the cell's DRC, LVS and extraction, runs `core_startup` on the
 extracted core with the pass device, the assist and 100 pF around it as in the regulator, and
 plants one fault, the Via4 from Cc1's bottom plate to gb left out of the script, which LVS must
-catch. In W21 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
+catch. In W23 `signoff run signoff/ldo_core.toml` (outside the project folder, so the lock was not
 compared) gave SIGNOFF PASS:
 
 | item | result |
@@ -182,9 +180,8 @@ that the tools and the kit are there. `.ci/run` runs the second command and prin
 (single runs of 25 December 2026), against the 5 minutes planned, and 13.8 minutes at typ with the
 core extracted, beside two other runs (single run of 08:38 UTC), and 17.8 minutes at typ with the
 present circuit beside other runs (single run of 22:05 UTC); it stands in the open items. The whole
-run took 35.6 minutes and 230 CPU minutes in W21 on 8 cores (with the window_clocked rows at typ
-alone), with the core's configuration beside the regulator's; the window_clocked rows at the five
-corners add about 120 CPU minutes, which stands in the open items. While designing,
+run took 45.6 minutes and 330 CPU minutes in W23 on 8 cores, with the core's configuration beside
+the regulator's; the window_clocked rows' 50 runs took 126 of those minutes (7,545 s, from their run folders' times). While designing,
 `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
