@@ -1028,7 +1028,7 @@ The clocked window bench read an edge from a run that had stopped
 The first .ci/run with the window_clocked rows at all five corners (on 1a57792 and its
 documentation commit) ended in SIGNOFF FAIL, with the spec check failed; only its last lines were
 kept, so the failing row is inferred from the runs that followed. Run again alone (``signoff sim``,
-26 December 2026, 15:45 to 15:55 UTC), mismatch sample 2 at fast_cold stopped with 'timestep too
+26 December 2026, 15:43 to 15:57 UTC), mismatch sample 2 at fast_cold stopped with 'timestep too
 small' at 13.70 us, on a falling clock edge 0.7 us into the low sweep, and the bench still printed
 its figures: the search found no out-of-window decision in the truncated sweep and gave -16 mV,
 the end of the span, so the low edge read 3 sigma -17.98 mV. slow_cold and fast_hot met both rows
@@ -1036,8 +1036,8 @@ in the same runs (-9.28 mV worst, at fast_hot).
 
 The bench now quits without a figure when the transient ends before 17 us, so a stopped run fails
 its row. The window bench, whose trials read the latch's last state in the same way, quits as
-well when a trial ends before its 50 ns. In copies of that sample, rshunt of 1e12 or 1e15 Ohm, gmin of 1e-10, trap integration, a
-step of 1 or 5 ns, or 1 TOhm on a few nodes of the latches each let the run through (-1.6 mV on the
+well when a trial ends before its 50 ns. In copies of that sample, rshunt of 1e12 or 1e15 Ohm,
+gmin of 1e-10, trap integration, a step of 1 or 5 ns, or 1 TOhm on a few nodes of the latches each let the run through (-1.6 mV on the
 low edge), while itl4 of 30 or 100 did not; the failing step is the same with any set of saved
 nodes. What stops the simulator there was not found. The deck takes rshunt=1e12 (3.6 pA at VIN),
 and with it the rows met at every corner: 3 sigma -10.00 and -8.43 mV at slow_cold at worst
@@ -1048,7 +1048,7 @@ The self-test at fast_cold stopped in the test load's release
 
 The selftest bench at fast_cold stopped with 'timestep too small' at 1.52634 ms, 1.14 us after
 load_en falls, in W19 and W21 and in every copy since. A copy that saved every node (26 December
-2026, 16:14 to 16:34 UTC) shows where: as x falls, the test load's quiet detector rises towards the
+2026, 16:24 to 16:34 UTC) shows where: as x falls, the test load's quiet detector rises towards the
 NAND that ends the release, and between two clock edges the steps had grown from 0.7 to 9.3 ns
 while quiet rose from 0.02 to 0.06 V and then by 0.25 V in the last step. No step after it
 converged. quiet carries a few fF, far under the bench's chgtol of 1 pC, so its truncation error
@@ -1060,12 +1060,12 @@ load) but stopped at typ at 1.52662 ms, at the same point of the release. ngspic
 chgtol ran through the whole run (count 0, pass 1, 58.2 mV), in 2.5 times the time of the others.
 The bench keeps chgtol and puts a breakpoint every 1 ns for the 3 us after load_en falls, from a
 pacing source tied to nothing else. With it every corner runs through the release (``signoff
-sim`` of the five corners, 17:05 to 17:27 UTC), and typ, slow_hot, slow_cold and fast_hot read as
+sim`` of the five corners, 17:05 to 17:21 UTC), and typ, slow_hot, slow_cold and fast_hot read as
 in W21. At fast_cold the run then reached its end, but the Icarus shim printed "Error: time
 reversal (0.001542250372->0.001542250351)" where done rises: ngspice took a step back by 21 ps
 after the sequencer had run to the later time, which the shim cannot undo, and signoff takes no
 value from a run with that line. A second pacing source over the last 0.6 us let it through, as
-did a d_cosim delay of 1 ns instead of 100 ps (copies, 17:25 to 17:44 UTC); the pacing was kept,
+did a d_cosim delay of 1 ns instead of 100 ps (copies, 17:22 to 17:41 UTC); the pacing was kept,
 since it leaves the sequencer's timing alone. With both sources the five corners run to their end
 with no error line (``signoff sim``, 17:45 to 18:05 UTC): count 0 at typ, slow_hot, slow_cold and
 fast_cold (58.8, 65.9, 68.4 and 56.9 mV under the test load) and count 1 at fast_hot (72.0 mV).
