@@ -181,8 +181,8 @@ that the tools and the kit are there. `.ci/run` runs the second command and prin
 core extracted, beside two other runs (single run of 08:38 UTC), and 17.8 minutes at typ with the
 present circuit beside other runs (single run of 22:05 UTC); it stands in the open items. The whole
 run took 45.6 minutes and 330 CPU minutes in W23 on 8 cores, with the core's configuration beside
-the regulator's; the window_clocked rows' 50 runs took 126 of those minutes (7,545 s, from their run folders' times). While designing,
-`signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
+the regulator's; the window_clocked rows' 50 runs took 126 of those minutes (7,545 s, from their
+run folders' times). While designing, `signoff sim signoff/ldo.toml BENCH --corner typ --samples 0` runs one bench at one corner.
 
 ## Layout of the repository
 
